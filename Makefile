@@ -1,0 +1,76 @@
+export PDK_ROOT ?= /opt/pdk
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CELLS := drosa_bias drosa_core drosa_switches drosa_latch
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+COSIM := build/cosim/sar_ctrl.so
+CONFIG := signoff/drosa.toml
+SIM := signoff sim $(CONFIG)
+
+.PHONY: all netlists cosim venv run check test signoff design-review \
+        trim-step dac-settle decision-threshold loop-breaks clean
+
+all: netlists cosim
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(dir $@) -N $(notdir $@) $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "$@: no .subckt $*" >&2; rm -f $@; exit 1; }
+
+# CONTROLLER MODEL FOR D_COSIM
+# vlnggen names its library after the first .v file it is given; with .sv sources it
+# writes a bare .so, which is renamed here.
+cosim: $(COSIM)
+
+$(COSIM): rtl/sar_ctrl.sv cosim/sar_ctrl_cosim.sv
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- -Wall --top-module sar_ctrl_cosim \
+	  ../../cosim/sar_ctrl_cosim.sv ../../rtl/sar_ctrl.sv > vlnggen.log 2>&1 \
+	  || { tail -30 vlnggen.log >&2; exit 1; }
+	mv build/cosim/.so $@
+
+# PYTHON FOR THE MEASUREMENTS AND TESTS
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+# WHOLE CIRCUIT AT TT
+run: all
+	$(SIM) calibration --corner tt
+
+# DESIGN REVIEW DECKS AT TT
+design-review: trim-step dac-settle decision-threshold loop-breaks
+
+trim-step: all
+	$(SIM) trim_step --corner tt --samples 0
+
+dac-settle: all
+	$(SIM) dac_settle --corner tt --samples 0
+
+decision-threshold: all
+	$(SIM) decision_threshold --corner tt --samples 0
+
+loop-breaks: all venv
+	$(SIM) loop --corner tt --samples 0
+	$(SIM) loop_break_inn --corner tt --samples 0
+
+# CI
+test: venv
+	python3 -m pytest -q tests
+
+signoff: all venv
+	signoff run $(CONFIG)
+
+check: all test signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,130 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and the fix.
+
+Controller model
+----------------
+
+``ngspice vlnggen`` wrote a library called ``.so``
+   Symptom: the d_cosim model file was missing after a clean build. Cause: vlnggen names
+   the library after the first ``.v`` file on its command line, and the sources are
+   ``.sv``. Fix: the Makefile renames the bare ``.so`` to ``build/cosim/sar_ctrl.so``.
+
+Outputs of the controller came out in the wrong order
+   Symptom: at en low the code read 18 and cal read 0. Cause: d_cosim gives the first node
+   of an instance's list the most significant bit of the Verilog vector. Fix: the wrapper
+   packs its vectors as ``{clk, en, trim_en, cmp}`` and ``{en_bias, ..., code[5:0]}``, in
+   the order of the node lists in ``spice/drosa.spice``.
+
+Benches
+-------
+
+The calibration deck stopped after the residual
+   Symptom: ``Error: ambiguous output redirect`` and no trim code or power. Cause: ``>``
+   in a ``let`` expression of the control section is read as a redirect. Fix: ``gt``.
+
+A supply parameter was not a vector
+   Symptom: ``no assignment found`` from ``$&vdd`` in a control section. Cause: ``vdd``
+   is a ``.param``, which the control language cannot read. Fix: ``.csparam``, or a
+   source level set from ``{vdd}`` and changed with ``alterparam``.
+
+Scratch runs read 3% more switch resistance than the sign-off runs
+   Symptom: the same deck gave different on-resistance in a plain ngspice run. Cause: the
+   sign-off runs use ngspice's HSPICE compatibility (``ngbehavior=hsa``) and a plain run
+   without ``.spiceinit`` does not. Fix: scratch folders carry a ``.spiceinit`` with
+   ``set ngbehavior=hsa``.
+
+Switch network
+--------------
+
+The worst on-resistance was not where the plan put it
+   Symptom: transmission gates sized at 0.68 V read 10 to 20% above target in a sweep.
+   Cause: at ss_cold both devices are weakest near 0.55 V, not 0.65 to 0.68 V. Fix: the
+   input, feedback and load switches are sized from the maximum of a sweep over 0.35 to
+   0.85 V.
+
+The reset switch injected up to 0.5 fC
+   Symptom: a plain 1/1 um reset gate injected 0.10 to 0.24 fC, a 2/2 um one up to
+   0.5 fC. Cause: channel charge of the opening switch. Fix: half-size dummies on
+   ota_out, driven on the opposite phase, bring it to 0.04 fC or less.
+
+The switches put more on ota_out and the load than budgeted (open)
+   Symptom: switch_cap reads 213 to 241 fF on ota_out in calibration, and 0.5 to 0.8 pF
+   more on the follower load. Cause: the 2 kohm load switch at ss_cold is 160/260 um wide.
+   Not fixed: the loop still meets its rows (``loop``, 1.28 MHz and 71.6 degrees at the
+   worst corner), but the unity-gain frequency at ff_hot is below the plan's 1.6 MHz
+   target. A smaller load switch is the first thing to try.
+
+Bias and core
+-------------
+
+A mirror copied 1.3 uA where 2 uA was meant
+   Symptom: a four-finger copy of a mirror device gave the wrong ratio. Cause: devices of
+   different total width fall in different model bins. Fix: every ratio is built from one
+   unit device.
+
+DC gain of 41 dB
+   Symptom: the open-loop gain was near 41 dB. Cause: the drain conductance of the L 0.5 um
+   pair and sinks at the edge of saturation. Fix: pair at L 1 um, folded nodes at 0.18 V,
+   larger sinks and standard-Vt NMOS cascodes.
+
+The loop-gain formula read about 100 degrees of margin
+   Symptom: an impossible phase margin from a hand-written double-injection formula. Cause:
+   the wrong sign on the current-injection ratio. Fix: one measurement, model/loopgain.py,
+   with known-answer tests, serves every loop deck.
+
+The DAC read 30 steps low while disabled at ss_cold
+   Symptom: most of the DAC current was missing with the folded nodes near 0.5 V. Cause:
+   NMOS-only steering switches starve there. Fix: transmission gates.
+
+vdac jumped 56 mV when en rose
+   Symptom: a kick on the DAC bias at enable. Cause: switching vbn onto the ibias node
+   pulled down the reference that also feeds the vdac replica. Fix: vbn has its own diode,
+   and nothing switches on ibias.
+
+The folded nodes rose to 1.1 V after en
+   Symptom: DAC units out of saturation after enable. Cause: the tail came up before the
+   sinks. Fix: the tail bias is taken from vbn, so it tracks the sinks.
+
+A 0.07 step error at code 0 at ss_cold
+   Symptom: the full-scale check missed at the first compare. Cause: a PMOS clamp gated by
+   vbn let the folded nodes follow vbn up during turn-on. Fix: NMOS clamps driven by an
+   inverter on vbn.
+
+Ringing of 0.17 step on the DAC ammeters
+   Symptom: the DAC current rang in the settling deck. Cause: trapezoidal integration.
+   Fix: ``method=gear`` in that deck.
+
+vdac took 15 us to settle after power-up
+   Symptom: the unit gates rose with vdd and the replica slewed them back slowly. Cause:
+   a 1.5 uA replica against the gates of 66 units. Fix: replica at 3 uA, for 8.4 to 9.6 us.
+
+``could not find a valid modelname`` for nfet_01v8
+   Symptom: the netlist failed to load. Cause: no model bin below W 0.42 um. Fix: W of
+   0.42 um or more.
+
+Latch
+-----
+
+Systematic offset of 12 mV with 2.7 mV of hysteresis
+   Symptom: 1 mV and 0.1 mV inputs resolved the wrong way. Cause: when lclk rises the pair
+   pulls channel charge from both gates, and vref gets it back through 1 kohm at once while
+   the high-impedance ota_out keeps it. The SR latch also loaded the two outputs
+   differently. Fix: vref reaches its input device through 100 kohm and 295 fF, so both
+   gates take the same kick, and two small inverters buffer each output. Offset is now
+   within 2.4 mV and hysteresis 3 uV or less.
+
+16.7 nA after the decision
+   Symptom: idle current at tt. Cause: pfet_01v8_lvt at L 0.35 um leaks about 2.4 nA per
+   um at zero VSG. Fix: L 0.5 um for every low-Vt PMOS of the latch, for 2.0 nA.
+
+The latch threshold moved 1.3 mV between decks at ff_hot
+   Symptom: two versions of one deck disagreed. Cause: the default reltol allows about
+   0.6 mV on 0.6 V nodes, while the decision turns on microvolts. Fix: ``reltol=1e-5``
+   and ``vntol=1e-8`` in the latch decks.
+
+Vectors were empty after a second transient
+   Symptom: results of a control loop came out zero. Cause: vectors made after a ``tran``
+   belong to its plot and are gone after the next one. Fix: every vector that lives across
+   runs is made before the first ``tran``.
