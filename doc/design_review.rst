@@ -41,7 +41,7 @@ are run at those corners again with the corners.
      - Tail 18 uA, pair W/L 400 a side (L 1 um), DAC unit near 22 nA set from the hot-corner
        gmb.
      - ``trim_step`` at codes 0, 31, 32 and 63; ``loop`` (row unity_gain_frequency)
-     - tt: step 1.018 mV, range 31.9 mV, UGF 1.52 MHz. ss_cold: step 0.938 mV, range
+     - tt: step 1.018 mV, range 31.9 mV, UGF 1.51 MHz. ss_cold: step 0.938 mV, range
        29.4 mV. ff_hot: step 1.157 mV, range 36.2 mV, UGF 1.28 MHz.
    * - 3
      - The binary search leaves a one-sided residual of up to a full step, past 2 mV at
@@ -86,7 +86,7 @@ are run at those corners again with the corners.
        load side.
      - ``loop`` and ``loop_break_inn`` (the second placement, between the feedback switch
        and the wells)
-     - tt: 1.5249 MHz from both placements.
+     - tt: 1.5052 MHz from both placements.
 
 Cases from the second reading
 -----------------------------
