@@ -1,13 +1,9 @@
-#!/usr/bin/env python3
 import argparse
-import os
 import sys
 
 import numpy as np
 
-
-class RecordError(ValueError):
-    pass
+from model.record import RecordError, load_columns, record_path
 
 
 # RECORD
@@ -18,19 +14,10 @@ COLUMNS = 7
 
 
 def read_record(path):
-    if not os.path.isfile(path):
-        raise RecordError(f"{path}: no such record")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise RecordError(f"{path}: unreadable line ({error})") from None
-    if data.shape[1] != COLUMNS or data.shape[0] < 4:
-        raise RecordError(f"{path}: expected {COLUMNS} columns of at least 4 rows, got shape {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: record holds a value that is not finite")
+    data = load_columns(path, COLUMNS, least_rows=4)
     frequency = data[:, 0]
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise RecordError(f"{path}: frequencies must be positive and rise on every row")
+    if frequency[0] <= 0:
+        raise RecordError(f"{path}: frequencies must be positive")
     v_a = data[:, 1] + 1j * data[:, 2]
     v_b = data[:, 3] + 1j * data[:, 4]
     i_inj = data[:, 5] + 1j * data[:, 6]
@@ -76,7 +63,7 @@ def main(argv=None):
     parser.add_argument("--prefix", default="", help="prefix of the printed figure names")
     args = parser.parse_args(argv)
 
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.record)
+    path = record_path(args.record)
     try:
         frequency, v_a, v_b, i_inj = read_record(path)
         dc_gain, ugf, phase_margin = margins(frequency, loop_gain(v_a, v_b, i_inj))

@@ -1,31 +1,15 @@
-#!/usr/bin/env python3
 import argparse
-import os
 import sys
 
 import numpy as np
 
-
-class RecordError(ValueError):
-    pass
+from model.record import RecordError, load_columns, record_path
 
 
 def read_record(path):
-    """Read an ngspice wrdata file of one vector: time and value columns."""
-    if not os.path.isfile(path):
-        raise RecordError(f"{path}: no such record")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise RecordError(f"{path}: unreadable line ({error})") from None
-    if data.shape[0] < 16 or data.shape[1] < 2:
-        raise RecordError(f"{path}: expected two columns of at least 16 rows, got shape {data.shape}")
-    time, value = data[:, 0], data[:, 1]
-    if not np.all(np.isfinite(data[:, :2])):
-        raise RecordError(f"{path}: record holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise RecordError(f"{path}: time does not rise on every row")
-    return time, value
+    """Time and value of an ngspice wrdata file of one vector."""
+    data = load_columns(path, columns=2, least_rows=16)
+    return data[:, 0], data[:, 1]
 
 
 def harmonics(time, value, frequency, periods=2, count=9):
@@ -60,7 +44,7 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=2)
     args = parser.parse_args(argv)
 
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.record)
+    path = record_path(args.record)
     try:
         time, value = read_record(path)
         amplitudes = harmonics(time, value, args.frequency, args.periods)

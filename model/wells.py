@@ -1,13 +1,9 @@
-#!/usr/bin/env python3
 import argparse
-import os
 import sys
 
 import numpy as np
 
-
-class RecordError(ValueError):
-    pass
+from model.record import RecordError, load_columns, record_path
 
 
 # RECORD
@@ -16,19 +12,7 @@ COLUMNS = 4
 
 
 def read_record(path):
-    if not os.path.isfile(path):
-        raise RecordError(f"{path}: no such record")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise RecordError(f"{path}: unreadable line ({error})") from None
-    if data.shape[1] != COLUMNS or data.shape[0] < 3:
-        raise RecordError(f"{path}: expected {COLUMNS} columns of at least 3 rows, got shape {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: record holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise RecordError(f"{path}: input does not rise on every row")
-    return data.T
+    return load_columns(path, COLUMNS, least_rows=3).T
 
 
 def forward_bias(source, wells_p, wells_n):
@@ -48,7 +32,7 @@ def main(argv=None):
                         help="record, relative to $SIGNOFF_DIR when that is set")
     args = parser.parse_args(argv)
 
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.record)
+    path = record_path(args.record)
     try:
         inputs, source, wells_p, wells_n = read_record(path)
         worst = forward_bias(source, wells_p, wells_n)
