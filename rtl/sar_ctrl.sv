@@ -32,11 +32,11 @@ module sar_ctrl #(
   localparam logic [1:0] DECIDE    = 2'd3;
 
   logic       en_sync;           // first stage; the state register is the second
-  state_t     state;
-  logic [3:0] settle_count;
-  logic [2:0] bit_index;
-  logic [1:0] phase;
-  logic [5:0] code_reg;
+  state_t     state, state_next;
+  logic [3:0] settle_count, settle_count_next;
+  logic [2:0] bit_index, bit_index_next;
+  logic [1:0] phase, phase_next;
+  logic [5:0] code_reg, code_next;
 
   // EN SYNCHRONISER
   always_ff @(posedge clk or negedge en) begin
@@ -45,6 +45,49 @@ module sar_ctrl #(
   end
 
   // SEQUENCE
+  always_comb begin
+    state_next        = state;
+    settle_count_next = settle_count;
+    bit_index_next    = bit_index;
+    phase_next        = phase;
+    code_next         = code_reg;
+
+    unique case (state)
+      SYNC: begin
+        if (en_sync) state_next = SETTLE;
+      end
+
+      SETTLE: begin
+        settle_count_next = settle_count + 4'd1;
+        if (settle_count == 4'(SETTLE_CLOCKS - 1)) state_next = SEARCH;
+      end
+
+      SEARCH: begin
+        phase_next = phase + 2'd1;
+        unique case (phase)
+          TRIAL: ;
+          INTEGRATE: ;
+          COMPARE: begin
+            if (cmp) code_next[bit_index] = 1'b0;
+          end
+          DECIDE: begin
+            if (bit_index == 3'd0) begin
+              state_next = FOLLOW;
+            end else begin
+              bit_index_next            = bit_index - 3'd1;
+              code_next[bit_index - 3'd1] = 1'b1;
+            end
+          end
+        endcase
+      end
+
+      FOLLOW: ;
+    endcase
+  end
+
+  // REGISTERS AND REGISTERED OUTPUTS
+  // rst, lclk, cal and done come straight from flops, because a decoded glitch on lclk or
+  // rst would fire the latch or the reset switch.
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
       state        <= SYNC;
@@ -52,49 +95,26 @@ module sar_ctrl #(
       bit_index    <= 3'd5;
       phase        <= TRIAL;
       code_reg     <= MID_CODE;
+      cal          <= 1'b1;
+      done         <= 1'b0;
+      rst          <= 1'b0;
+      lclk         <= 1'b0;
     end else begin
-      unique case (state)
-        SYNC: begin
-          if (en_sync) state <= SETTLE;
-        end
-
-        SETTLE: begin
-          settle_count <= settle_count + 4'd1;
-          if (settle_count == 4'(SETTLE_CLOCKS - 1)) state <= SEARCH;
-        end
-
-        SEARCH: begin
-          phase <= phase + 2'd1;
-          unique case (phase)
-            TRIAL: ;
-            INTEGRATE: ;
-            COMPARE: begin
-              if (cmp) code_reg[bit_index] <= 1'b0;
-            end
-            DECIDE: begin
-              if (bit_index == 3'd0) begin
-                state <= FOLLOW;
-              end else begin
-                bit_index                   <= bit_index - 3'd1;
-                code_reg[bit_index - 3'd1]  <= 1'b1;
-              end
-            end
-          endcase
-        end
-
-        FOLLOW: ;
-      endcase
+      state        <= state_next;
+      settle_count <= settle_count_next;
+      bit_index    <= bit_index_next;
+      phase        <= phase_next;
+      code_reg     <= code_next;
+      cal          <= (state_next != FOLLOW);
+      done         <= (state_next == FOLLOW);
+      rst          <= (state_next == SYNC) || (state_next == SETTLE)
+                      || ((state_next == SEARCH) && (phase_next == TRIAL || phase_next == DECIDE));
+      lclk         <= (state_next == SEARCH) && (phase_next == COMPARE);
     end
   end
 
-  // OUTPUTS
   assign en_bias = en_sync;
-  assign cal     = (state != FOLLOW);
   assign half    = cal;
-  assign done    = (state == FOLLOW);
-  assign lclk    = (state == SEARCH) && (phase == COMPARE);
-  assign rst     = en_sync && ((state == SYNC) || (state == SETTLE)
-                               || ((state == SEARCH) && (phase == TRIAL || phase == DECIDE)));
   assign code    = (done && !trim_en) ? MID_CODE : code_reg;
 
 endmodule
