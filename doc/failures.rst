@@ -100,6 +100,12 @@ vdac took 15 us to settle after power-up
    Symptom: the unit gates rose with vdd and the replica slewed them back slowly. Cause:
    a 1.5 uA replica against the gates of 66 units. Fix: replica at 3 uA, for 8.4 to 9.6 us.
 
+The sinks and the tail take one mismatch draw each (open)
+   Symptom: none yet. Cause: the folding sinks (mult=25) and the tail (mult=9) are single
+   kit devices with mult, and copies made with mult share one draw, so the seeded runs give
+   them the spread of one unit instead of the average of 25 or 9. The offset before trim
+   is read pessimistically. Not fixed: repeat the unit as separate instances.
+
 ``could not find a valid modelname`` for nfet_01v8
    Symptom: the netlist failed to load. Cause: no model bin below W 0.42 um. Fix: W of
    0.42 um or more.
