@@ -60,7 +60,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop gain by double injection")
     parser.add_argument("record", nargs="?", default="loop_injection.txt",
                         help="record, relative to $SIGNOFF_DIR when that is set")
-    parser.add_argument("--prefix", default="", help="prefix of the printed figure names")
     args = parser.parse_args(argv)
 
     path = record_path(args.record)
@@ -71,9 +70,9 @@ def main(argv=None):
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
 
-    print(f"{args.prefix}dc_gain_db = {dc_gain:.2f}")
-    print(f"{args.prefix}ugf_mhz = {ugf / 1e6:.4f}")
-    print(f"{args.prefix}phase_margin_deg = {phase_margin:.2f}")
+    print(f"dc_gain_db = {dc_gain:.2f}")
+    print(f"ugf_mhz = {ugf / 1e6:.4f}")
+    print(f"phase_margin_deg = {phase_margin:.2f}")
     return 0
 
 
