@@ -72,7 +72,7 @@ The specification holds the gain, unity-gain frequency, phase margin and noise r
 | trim_en | input | digital | High: calibrated code. Low: code 32 (zero trim), for the offset before trim |
 | done | output | digital | High once the follower is closed |
 
-en must not be tied to vdd. The controller is reset only by en low, and the DAC bias line needs up to 9.6 us after power-up (``dac_settle`` at ff_hot) before the search can trust it.
+en must not be tied to vdd. The controller is reset only by en low, and the DAC bias line needs up to 9.6 us after power-up (``dac_settle`` at ff_hot, schematic) before the search can trust it.
 
 ## Use
 
