@@ -1,23 +1,17 @@
 * DROSA decision threshold at code 32, with and without the rst edge
 
-.include $ROOT/spice/drosa_analog.spice
+.include $ROOT/build/xschem/drosa_bias.spice
+.include $ROOT/build/xschem/drosa_switches.spice
+.include $ROOT/build/xschem/drosa_latch.spice
 
 .param offset=0
 .param rst_level=1
 .param t_lclk=3u
+.param inp_dc=0.6 inp_ac=0 inp_amplitude=0 inp_frequency=0
 
 vdd vdd 0 {vdd}
 
-* BENCH CURRENT, 10 MOHM AND 0.5 PF
-ibias vdd ibias 5u
-rbias_src ibias vdd 10meg
-cbias_src ibias vdd 0.5p
-
-* REFERENCE AND INPUT THROUGH 1 KOHM
-vref vref_src 0 0.6
-rref vref_src vref 1k
-vinp inp_src 0 0.6
-rinp inp_src inp 1k
+.include $ROOT/benches/bench_sources.spice
 
 * CALIBRATION STATE, CODE 32, HALF UNIT IN
 ven_bias en_bias 0 {vdd}
@@ -39,15 +33,13 @@ xrst rst_src 0 0 vdd vdd rst sky130_fd_sc_hd__buf_1
 vlclk_src lclk_src 0 pwl(0 0 {t_lclk} 0 {t_lclk + 1n} {vdd} {t_lclk + 1u} {vdd} {t_lclk + 1.001u} 0)
 xlclk lclk_src 0 0 vdd vdd lclk sky130_fd_sc_hd__buf_1
 
-* DROSA_ANALOG WITH A TEST OFFSET AT THE INP WELLS
+* BLOCKS WITH A TEST OFFSET AT THE INP WELLS
 xbias vdd 0 ibias en_bias vg vbp vbpc vbn vbnc vdac drosa_bias
 xcore vdd 0 inp_core inn_int ota_out vg vbp vbpc vbn vbnc vdac
 + code0 code1 code2 code3 code4 code5 half drosa_core
 voffset inp_core inp_int {offset}
 xswitches vdd 0 cal rst inp vref inp_int inn_int ota_out out drosa_switches
 xlatch vdd 0 ota_out vref lclk cmp drosa_latch
-xcmp_load cmp 0 0 vdd vdd cmp_buf sky130_fd_sc_hd__buf_1
-xload out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 
 .ic v(ota_out)=0.6
 .csparam vdd_level={vdd}
