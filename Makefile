@@ -6,6 +6,7 @@ CELLS := drosa_bias drosa_core drosa_switches drosa_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/sar_ctrl.so
 CONFIG := signoff/drosa.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim venv run check test signoff design-review \
@@ -65,8 +66,11 @@ loop-breaks: all venv
 test: venv
 	python3 -m pytest -q tests
 
+# Every configuration runs even after one fails, and the target fails if any did.
 signoff: all venv
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 check: all test signoff
 	@echo "signoff/pending:"
