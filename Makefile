@@ -9,7 +9,7 @@ CONFIG := signoff/drosa.toml
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim venv run check test signoff design-review \
-        trim-step dac-settle decision-threshold loop-breaks clean
+        trim-step dac-settle decision-threshold loop-breaks crossings review-mismatch clean
 
 all: netlists cosim
 
@@ -60,6 +60,22 @@ decision-threshold: all
 loop-breaks: all venv
 	$(SIM) loop --corner tt --samples 0
 	$(SIM) loop_break_inn --corner tt --samples 0
+
+# CROSSINGS OF THE RANGES, OUTSIDE CI
+JOBS ?= 2
+CROSSINGS := ff_hot_low_supply,ss_hot_high_supply,ss_cold_passives_low,ff_hot_passives_high
+CROSSING_BENCHES := dac_settle trim_step switch_ron latch_speed calibration loop follower wells
+
+crossings: all venv
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out build/signoff/crossings
+
+# MISMATCH SPREADS OF THE REVIEW DECKS, OUTSIDE CI
+# Seeds and corners come from the rows of the configuration: 10 seeds at tt, ss_cold and
+# ff_hot for the latch and the trim step, 60 seeds at tt for the mult check.
+review-mismatch: all
+	signoff sim benches/review_mismatch.toml latch_offset trim_step mult_spread \
+	  -j $(JOBS) --out build/signoff/review_mismatch
 
 # CI
 test: venv
