@@ -100,11 +100,15 @@ vdac took 15 us to settle after power-up
    Symptom: the unit gates rose with vdd and the replica slewed them back slowly. Cause:
    a 1.5 uA replica against the gates of 66 units. Fix: replica at 3 uA, for 8.4 to 9.6 us.
 
-The sinks and the tail take one mismatch draw each (open)
-   Symptom: none yet. Cause: the folding sinks (mult=25) and the tail (mult=9) are single
-   kit devices with mult, and copies made with mult share one draw, so the seeded runs give
-   them the spread of one unit instead of the average of 25 or 9. The offset before trim
-   is read pessimistically. Not fixed: repeat the unit as separate instances.
+The sinks and the tail were thought to take one mismatch draw each
+   Symptom: an earlier note read the folding sinks (mult=25) and the tail (mult=9) as
+   single kit devices whose seeded runs give the spread of one unit, and the offset before
+   trim as pessimistic. Cause: a misreading of the kit. xschem writes both ``mult=N`` and
+   ``m=N``, and the kit's model cards divide the threshold draw by sqrt(l*w*mult), so such a
+   device takes the spread of N averaged units. ``mult_spread`` (``make review-mismatch``,
+   tt, seeds 1 to 60, nfet_01v8 W 4.8 L 8 at 0.5 uA) gave sigma/mean of 0.216% for
+   mult=25 m=25, 0.184% for 25 separate instances and 0.934% for one unit. Fix: none
+   needed, and the offset before trim is not read pessimistically.
 
 ``could not find a valid modelname`` for nfet_01v8
    Symptom: the netlist failed to load. Cause: no model bin below W 0.42 um. Fix: W of
