@@ -27,19 +27,21 @@ C {lab_pin.sym} -20 -300 0 0 {name=p10 lab=pref}
 C {lab_pin.sym} 20 -270 0 1 {name=p11 lab=pref}
 C {lab_pin.sym} 20 -300 0 1 {name=p12 lab=vdd}
 T {PMOS unit, 2 uA} -60 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -300 0 0 {name=M4 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -300 0 0 {name=M4 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 -330 0 1 {name=p13 lab=vdd}
 C {lab_pin.sym} 220 -300 0 0 {name=p14 lab=pref}
 C {lab_pin.sym} 260 -270 0 1 {name=p15 lab=vg}
 C {lab_pin.sym} 260 -300 0 1 {name=p16 lab=vdd}
-T {about 1 uA into R1} 200 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -200 0 0 {name=R1 W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
+T {2 uA into R1, a copy of M3} 200 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 -200 0 0 {name=R1 W=0.35 L=99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -230 0 1 {name=p17 lab=vg}
 C {lab_pin.sym} 400 -170 0 1 {name=p18 lab=vss}
 C {lab_pin.sym} 380 -200 0 0 {name=p19 lab=vss}
-T {about 200 kohm: vg 0.19 to 0.21 V,
+T {about 100 kohm at 2 uA: vg 0.19 to 0.22 V,
 pair source 0.45 to 0.70 V at 0.6 V in,
-wells forward-biased 0.2 V or less at 70 C} 330 -140 0 0 0.2 0.2 {}
+wells forward-biased 0.21 V or less at 70 C.
+2 uA into 100 kohm rather than 1 uA into
+180, so C1 recovers with a 2 us time constant} 330 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -300 0 0 {name=M7 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 -330 0 1 {name=p20 lab=vdd}
 C {lab_pin.sym} 620 -300 0 0 {name=p21 lab=pref}
@@ -86,13 +88,15 @@ C {lab_pin.sym} 1100 -300 0 0 {name=p45 lab=vbp}
 C {lab_pin.sym} 1140 -270 0 1 {name=p46 lab=vbnc}
 C {lab_pin.sym} 1140 -300 0 1 {name=p47 lab=vdd}
 T {about 1 uA} 1080 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 0 {name=M14 L=5 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 0 {name=M14 L=5 W=0.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 -30 0 1 {name=p48 lab=vbnc}
 C {lab_pin.sym} 1100 0 0 0 {name=p49 lab=vbnc}
 C {lab_pin.sym} 1140 30 0 1 {name=p50 lab=vss}
 C {lab_pin.sym} 1140 0 0 1 {name=p51 lab=vss}
-T {W/L 0.14 against 5 for the cascodes:
-folded nodes at 0.18 to 0.20 V} 1080 50 0 0 0.2 0.2 {}
+T {W/L 0.17 against 5 for the cascodes:
+folded nodes at 0.155 to 0.195 V, midway
+between the sinks' and the cascodes'
+vdsat + 50 mV at 0.35 V out} 1080 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 200 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 170 0 1 {name=p52 lab=vbnc}
 C {lab_pin.sym} 1100 200 0 0 {name=p53 lab=en_n}
@@ -105,13 +109,15 @@ C {lab_pin.sym} 1340 0 0 0 {name=p57 lab=vbn}
 C {lab_pin.sym} 1380 30 0 1 {name=p58 lab=vss}
 C {lab_pin.sym} 1380 0 0 1 {name=p59 lab=vss}
 T {2 units: 1 uA} 1320 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -300 0 0 {name=M17 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -300 0 0 {name=M17 L=4 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -330 0 1 {name=p60 lab=vdd}
 C {lab_pin.sym} 1340 -300 0 0 {name=p61 lab=vbpc}
 C {lab_pin.sym} 1380 -270 0 1 {name=p62 lab=vbpc}
 C {lab_pin.sym} 1380 -300 0 1 {name=p63 lab=vdd}
-T {W/L 0.5: mirror drains 0.22 to
-0.25 V below vdd} 1320 -250 0 0 0.2 0.2 {}
+T {W/L 2.25: mirror drains 0.13 to 0.16 V
+below vdd. That keeps the mirror 50 mV
+above its vdsat and leaves its cascodes
+enough at ff_hot and at 0.85 V out on 1.14 V} 1320 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -450 0 0 {name=M18 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -480 0 1 {name=p64 lab=vdd}
 C {lab_pin.sym} 1340 -450 0 0 {name=p65 lab=en_bias}
@@ -146,6 +152,16 @@ C {lab_pin.sym} 2060 -30 0 1 {name=p80 lab=en_n}
 C {lab_pin.sym} 2020 0 0 0 {name=p81 lab=en_bias}
 C {lab_pin.sym} 2060 30 0 1 {name=p82 lab=vss}
 C {lab_pin.sym} 2060 0 0 1 {name=p83 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=10 spiceprefix=X}
+C {lab_pin.sym} 400 370 0 1 {name=p94 lab=vg}
+C {lab_pin.sym} 400 430 0 1 {name=p95 lab=vss}
+T {20 pF, ten 2 pF units. The pair wells couple
+about 1 pF into vg. Without C1 a 0.1 V input
+step moves vg by 56 mV and out takes 0.7 us
+to settle within 1 mV. With it vg moves 6 mV
+and out settles in 0.33 us. C1 also holds the
+gates still under the signal, which costs
+3 to 7% of the unity-gain frequency} 330 460 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -500 0 0 {name=p84 lab=vdd}
 C {iopin.sym} -400 -480 0 0 {name=p85 lab=vss}
 C {iopin.sym} -400 -460 0 0 {name=p86 lab=ibias}

@@ -69,27 +69,31 @@ C {lab_pin.sym} 740 110 0 1 {name=p33 lab=ota_out}
 C {lab_pin.sym} 700 140 0 0 {name=p34 lab=vbnc}
 C {lab_pin.sym} 740 170 0 1 {name=p35 lab=fold_n}
 C {lab_pin.sym} 740 140 0 1 {name=p36 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 -500 0 0 {name=M10 L=4 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 -500 0 0 {name=M10 L=2 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1340 -530 0 1 {name=p37 lab=vdd}
 C {lab_pin.sym} 1300 -500 0 0 {name=p38 lab=mir}
 C {lab_pin.sym} 1340 -470 0 1 {name=p39 lab=ml}
 C {lab_pin.sym} 1340 -500 0 1 {name=p40 lab=vdd}
-T {W/L 10 at 2.9 uA: 0.1 V saturation.
-L 4 and 160 um2: 1.1 mV of input offset,
-mirror pole near 6 MHz} 1260 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -500 0 0 {name=M11 L=4 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 40 at 2.9 uA: vdsat 60 to 80 mV,
+still 160 um2 for offset and mirror pole.
+VSG 0.28 V or more at ff_hot leaves room
+for the cascode between ml and mir} 1260 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -500 0 0 {name=M11 L=2 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -530 0 1 {name=p41 lab=vdd}
 C {lab_pin.sym} 1780 -500 0 0 {name=p42 lab=mir}
 C {lab_pin.sym} 1820 -470 0 1 {name=p43 lab=mr}
 C {lab_pin.sym} 1820 -500 0 1 {name=p44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 -300 0 0 {name=M12 L=2 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 -300 0 0 {name=M12 L=3 W=240 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1340 -330 0 1 {name=p45 lab=ml}
 C {lab_pin.sym} 1300 -300 0 0 {name=p46 lab=vbpc}
 C {lab_pin.sym} 1340 -270 0 1 {name=p47 lab=mir}
 C {lab_pin.sym} 1340 -300 0 1 {name=p48 lab=vdd}
-T {W/L 40: 0.09 V saturation, so the
-output reaches 0.85 V at ss_cold} 1260 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -300 0 0 {name=M13 L=2 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 80: vdsat 50 to 65 mV. With the
+mirror this fits 0.29 V above 0.85 V out
+at 1.14 V with 65 mV or more of margin each.
+L 3 for gain and PSRR at ff_hot. Longer
+slows vbpc at en_bias by microseconds} 1260 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -300 0 0 {name=M13 L=3 W=240 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 1 {name=p49 lab=mr}
 C {lab_pin.sym} 1780 -300 0 0 {name=p50 lab=vbpc}
 C {lab_pin.sym} 1820 -270 0 1 {name=p51 lab=ota_out}
