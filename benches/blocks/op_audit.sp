@@ -1,42 +1,14 @@
 * DROSA folded branches, saturation margin of every device at 0.35, 0.6 and 0.85 V in
 
+.param inp_dc=0.6 inp_ac=0 inp_amplitude=0 inp_frequency=0
+
 vdd vdd 0 {vdd}
 
-* BENCH CURRENT, 10 MOHM AND 0.5 PF
-ibias vdd ibias 5u
-rbias_src ibias vdd 10meg
-cbias_src ibias vdd 0.5p
-
-* REFERENCE AND INPUT THROUGH 1 KOHM
-vref vref_src 0 0.6
-rref vref_src vref 1k
-vinp inp_src 0 0.6
-rinp inp_src inp 1k
-
-* FOLLOWER MODE, CODE 32
-ven_bias en_bias 0 {vdd}
-vcal cal 0 0
-vrst rst 0 0
-vlclk lclk 0 0
-vhalf half 0 0
-vcode5 code5 0 {vdd}
-vcode4 code4 0 0
-vcode3 code3 0 0
-vcode2 code2 0 0
-vcode1 code1 0 0
-vcode0 code0 0 0
-
-* BLOCKS AT THE TOP LEVEL
-* The blocks are placed here rather than through drosa_analog, as in the loop deck. The
-* device paths below name schematic instances, which an extracted drosa_core renumbers, so
-* once the core has a layout this deck must run with --schematic.
-xbias vdd 0 ibias en_bias vg vbp vbpc vbn vbnc vdac drosa_bias
-xcore vdd 0 inp_int inn_int ota_out vg vbp vbpc vbn vbnc vdac
-+ code0 code1 code2 code3 code4 code5 half drosa_core
-xswitches vdd 0 cal rst inp vref inp_int inn_int ota_out out drosa_switches
-xlatch vdd 0 ota_out vref lclk cmp drosa_latch
-xcmp_load cmp 0 0 vdd vdd cmp_buf sky130_fd_sc_hd__buf_1
-xload out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
+* BENCH SOURCES AND BLOCKS IN FOLLOWER MODE, CODE 32
+* The blocks sit at the top level, so the device paths below name the schematic's devices.
+.include $ROOT/benches/bench_sources.spice
+.include $ROOT/benches/follower_lines.spice
+.include $ROOT/benches/follower_blocks.spice
 
 .control
 set num_threads=1
