@@ -65,7 +65,7 @@ loop-breaks: all venv
 # CROSSINGS OF THE RANGES, OUTSIDE CI
 JOBS ?= 2
 CROSSINGS := ff_hot_low_supply,ss_hot_high_supply,ss_cold_passives_low,ff_hot_passives_high
-CROSSING_BENCHES := dac_settle trim_step switch_ron latch_speed calibration loop follower wells
+CROSSING_BENCHES := dac_settle trim_step op_audit switch_ron latch_speed calibration loop follower wells
 
 crossings: all venv
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
