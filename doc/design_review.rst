@@ -11,8 +11,8 @@ Findings
 
 The run column names the deck and corner of each figure. Every figure is from the schematic
 (``signoff sim signoff/drosa.toml BENCH --corner CORNER``, nominal unless seeds are named).
-Figures at ss_cold and ff_hot were taken once while the blocks were designed, and the decks
-are run at those corners again with the corners.
+The figures are those of the circuit after the review of the first landing below, which
+re-biased the output branch and bypassed vg.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,8 @@ are run at those corners again with the corners.
        offset budget. vg is fixed near 0.2 V.
      - ``wells`` (row well_forward_bias, 70 C at every corner), pair source printed at
        0.35, 0.6 and 0.85 V in
-     - tt: 128 mV, source 478, 531 and 579 mV. ss: 201 mV. ff: 51 mV.
+     - tt: 128 mV, source 478, 531 and 579 mV. ss: 205 mV. ff: 48 mV. The crossing ss,
+       70 C, 1.32 V gives 210 mV, the worst seen.
    * - 2
      - gmb at 4 uA a side is short of 30 uS at 70 C, so the step grows to 1.4 to 2.2 mV and
        the UGF into 2.5 pF falls to 1.4 to 1.9 MHz.
@@ -41,8 +42,8 @@ are run at those corners again with the corners.
      - Tail 18 uA, pair W/L 400 a side (L 1 um), DAC unit near 22 nA set from the hot-corner
        gmb.
      - ``trim_step`` at codes 0, 31, 32 and 63; ``loop`` (row unity_gain_frequency)
-     - tt: step 1.018 mV, range 31.9 mV, UGF 1.51 MHz. ss_cold: step 0.938 mV, range
-       29.4 mV. ff_hot: step 1.157 mV, range 36.2 mV, UGF 1.28 MHz.
+     - tt: step 1.019 mV, range 31.9 mV, UGF 1.39 MHz. ss_cold: step 0.937 mV, range
+       29.4 mV, UGF 1.55 MHz. ff_hot: step 1.158 mV, range 36.3 mV, UGF 1.20 MHz.
    * - 3
      - The binary search leaves a one-sided residual of up to a full step, past 2 mV at
        ff_hot once comparator, DNL and noise are added.
@@ -50,7 +51,7 @@ are run at those corners again with the corners.
      - One half-step unit enters a folded node only while cal is high.
      - ``trim_step`` (half_step_mv); ``calibration`` (rows residual_offset and function,
        10 and 3 seeds)
-     - tt: half step -0.509 mV, residual within ±0.55 mV on seeds 1 to 10.
+     - tt: half step -0.510 mV, residual -0.46 to 0.52 mV on seeds 1 to 10.
    * - 4
      - The DAC bias line cannot settle in four clocks when released from a rail, so a wrong
        early bit leaves 12 to 45 mV.
@@ -60,7 +61,8 @@ are run at those corners again with the corners.
      - ``dac_settle`` (full scale at the first trim-dependent compare, and vdac after
        power-up); ``calibration`` raises en exactly 10 us after the supply
      - tt: error below 0.0001 step at codes 0 and 63, vdac settled 8.9 us after power-up.
-       ss_cold: 0.0013 step, 8.4 us. ff_hot: 0.0003 step, 9.6 us.
+       ss_cold: 0.0025 step, 8.4 us. ff_hot: 0.0001 step, 9.6 us. The crossing ff, 70 C,
+       1.14 V takes 9.7 us, the longest seen.
    * - 5
      - Mode switches double ota_out, and a wide reset switch injects about 0.7 mV of input
        error when it opens. The open load switch leaks into ota_out with out near 0 V.
@@ -68,16 +70,17 @@ are run at those corners again with the corners.
      - Reset switch 1 um with half-size dummies. Mode switches sized at ss_cold from a sweep.
        out held at vref by a small switch during calibration.
      - ``decision_threshold`` at code 32 with and without the rst edge; ``switch_inject``
-     - tt: threshold 0.483 mV both ways, rst edge moves it by 0.3 uV. Injection 0.015 fC at
-       tt, 0.040 fC at ff_hot.
+     - The rst edge moves the threshold by 0.7 uV at tt (0.366 mV), -5.8 uV at ss_cold and
+       2.5 uV at ff_hot. A change of netlist order alone moved it by 5 uV, so these are at
+       the deck's resolution. Injection 0.015 fC at tt, 0.040 fC at ff_hot.
    * - 6
      - The offset spread of an lvt pair fills the 4 mV sigma budget, so the range must
        cover 6 sigma.
      - major
      - Sinks and mirror at L of 4 um or more. Range from the step deck at ss_cold.
      - ``calibration`` (row offset_before_trim, 3 sigma of 10 seeds); ``trim_step``
-     - tt: 3 sigma of 10 seeds 5.5 mV (``signoff run``). Range 29.4 mV at ss_cold,
-       nominal.
+     - tt: sigma of 10 seeds 4.3 mV (``calibration``, seeds 1 to 10). Range at ss_cold
+       29.4 mV nominal, 27.3 to 32.0 mV over seeds 1 to 10.
    * - 7
      - A loop break at inn_int with an L-C pair hides the inn wells and reads the UGF about
        24% high.
@@ -86,7 +89,8 @@ are run at those corners again with the corners.
        load side.
      - ``loop`` and ``loop_break_inn`` (the second placement, between the feedback switch
        and the wells)
-     - tt: 1.5052 MHz from both placements.
+     - 1.3881, 1.5475 and 1.1962 MHz at tt, ss_cold and ff_hot, the same from both
+       placements.
 
 Cases from the second reading
 -----------------------------
@@ -129,3 +133,265 @@ plan as written.
      - The port table of the README requires en low for 10 us after vdd and ibias are
        valid, from vdac_powerup_us of ``dac_settle`` (9.6 us at ff_hot).
      - ``calibration`` raises en exactly 10 us after the supply at every corner.
+
+Review of the first landing
+---------------------------
+
+Once the whole circuit had landed, it was read again against its own runs. Each case
+below was run, fixed at its cause where it failed, and kept as a run. Figures are from the
+schematic, nominal unless seeds are named, and come from ``signoff sim`` of the named
+bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 28 7 28 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - 11
+     - The output branch had no headroom at the edges of the input range. In follower mode
+       at code 32, the PMOS cascode XM13 kept 43 mV over its vdsat at tt and 18 mV at
+       ss_cold with 0.85 V in, and went into triode (-31 mV) at ff, 70 C, 1.14 V. The NMOS
+       cascode XM9 kept 45 mV at ss, 70 C, 1.32 V with 0.35 V in, and XM12 55 mV at ff_hot.
+       Over 1.14 and 1.32 V at 0 and 70 C the worst was -33 mV (tt, 70 C, 1.14 V). The
+       mirror's vdsat of 131 mV and the cascode's 80 mV did not fit in the 0.29 V left above
+       0.85 V at 1.14 V, whatever the bias.
+     - major
+     - Mirror XM10 and XM11 at W/L 40 (W 80 L 2), vdsat 60 to 80 mV. Cascodes XM12 and XM13
+       at W/L 80 (W 240 L 3). vbpc diode W 2 to 9, so the mirror drains sit 0.13 to 0.16 V
+       below vdd. vbnc diode W 0.7 to 0.85, so the folded nodes sit at 0.155 to 0.195 V.
+       This costs about 3 dB of gain and 8% of UGF.
+     - ``op_audit`` prints the least vds - vdsat of every device of the folded branches at
+       0.35, 0.6 and 0.85 V in. The project row ``output_headroom`` holds it at 50 mV at
+       every corner over vdd 1.14 and 1.32 V and 0 and 70 C: 66.0 to 80.4 mV, worst at
+       ff, 70 C, 1.32 V with 0.35 V in. At the crossings 66.7 to 72.1 mV.
+   * - 12
+     - The crossings that the ranges allow had never been run.
+     - major
+     - ``make crossings`` runs each block's shortest bench and the calibration, loop,
+       follower and wells decks at four crossings, through ``benches/crossings.toml``,
+       outside CI.
+     - Every row is met at every crossing (table below). The plan's 1.6 MHz UGF target is
+       missed at three of them, as at ff_hot.
+   * - 13
+     - The review decks had never run with mismatch, so the latch budget (3 sigma within
+       20 mV) and the DAC's DNL were unchecked.
+     - minor
+     - ``trim_step`` now takes all 64 codes and prints every step with the least, the
+       greatest and the worst DNL. ``make review-mismatch`` runs it and ``latch_offset``
+       on seeds 1 to 10 at each corner.
+     - Latch 3 sigma 11.2 to 11.8 mV, worst mean plus 3 sigma 14.4 mV. Worst DNL 0.13 mV
+       (table below).
+   * - 14
+     - A failure note said that the sinks (mult=25) and the tail (mult=9) take the spread
+       of one unit and that the offset before trim reads pessimistically.
+     - minor
+     - The note is corrected. xschem writes mult and m together, and the kit divides the
+       draw by sqrt(mult).
+     - ``mult_spread``, tt, seeds 1 to 60: sigma/mean 0.216% for mult=25 m=25, 0.184% for
+       25 instances, 0.934% for one unit.
+   * - 15
+     - vg followed the input. The wells couple about 1 pF into vg, which was fed through
+       about 180 kohm, so the input steps of the calibration deck at 55 and 59 us moved vg
+       by -56 and +115 mV at tt, and the pair source with it.
+     - minor
+     - A 20 pF kit MIM from vg to vss in drosa_bias, and 2 uA into 100 kohm in place of
+       1.1 uA into 180 kohm, so vg keeps its level (205 mV at tt).
+     - ``calibration`` at tt, vg probed: -6 and +11 mV, back within 1 mV in 4.0 and
+       5.5 us (before: 1.4 and 1.5 us from ten times the excursion). out settles within 0.1 mV in 0.52 and 0.95 us after the steps, against 1.38
+       and 1.57 us before. THD at tt, ss_cold and ff_hot: -60.99, -61.92 and -63.17 dBc
+       before both fixes, -60.78, -61.85 and -62.85 dBc after.
+   * - 16
+     - The follower, noise, psrr, wells and loop decks each repeated the bench sources and
+       the follower-mode lines, so a change of the bench reached only some of them. The
+       wells deck probed the pair source through drosa_analog, which gives no value once
+       the core is extracted.
+     - minor
+     - One file of bench sources and loads, one of follower-mode lines and one that wires
+       the four blocks at the top level serve every row deck, the audit and the review
+       decks.
+     - Every figure of the seven decks printed the same at tt before and after the change.
+
+A planted fault keeps the follower's feedback switch honest. Its patch gives the PMOS of
+the feedback gate the NMOS's gate line, a slip in the switch generator's table. With it the
+THD reads -11.3 dBc at ss_cold and -35.4 dBc at tt, because the NMOS alone cannot pass
+0.85 V, so the row follower_thd fails. ff_hot still reads -66.0 dBc.
+
+Crossings
+~~~~~~~~~
+
+``make crossings``, nominal, after the fixes above. The corners keep their process
+corner's passives unless named. The wells row is read at 70 C at each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ff, 70 C, 1.14 V
+     - ss, 70 C, 1.32 V
+     - ss, 0 C, 1.14 V, RC low
+     - ff, 70 C, 1.32 V, RC high
+   * - Residual at code 32, mV
+     - 0.457
+     - 0.202
+     - -0.035
+     - 0.568
+   * - Follows 0.5 / 0.7 V, mV
+     - 0.58 / 0.31
+     - 0.28 / 0.11
+     - 0.07 / -0.17
+     - 0.66 / 0.46
+   * - Calibration time, us
+     - 33.50
+     - 33.50
+     - 33.50
+     - 33.50
+   * - Power, uW
+     - 50.6
+     - 57.1
+     - 47.0
+     - 60.1
+   * - DC gain, dB
+     - 58.25
+     - 62.74
+     - 60.83
+     - 60.22
+   * - UGF, MHz
+     - 1.143
+     - 1.341
+     - 1.703
+     - 1.114
+   * - Phase margin, deg
+     - 74.8
+     - 72.9
+     - 70.5
+     - 75.4
+   * - THD, dBc
+     - -62.80
+     - -61.34
+     - -62.34
+     - -62.22
+   * - Well forward bias at 70 C, mV
+     - 42.9
+     - 210.2
+     - 162.1
+     - 95.8
+   * - Headroom margin, mV
+     - 67.2
+     - 72.1
+     - 69.6
+     - 66.7
+   * - Trim step, mV (least to greatest)
+     - 1.178 to 1.217
+     - 1.009 to 1.041
+     - 0.949 to 0.982
+     - 1.120 to 1.157
+   * - Trim range, mV
+     - 37.3
+     - 31.9
+     - 30.1
+     - 35.5
+   * - DAC error at the first compare, steps
+     - 2e-5
+     - 2e-5
+     - 0.0028
+     - 0.0001
+   * - vdac settled after power-up, us
+     - 9.67
+     - 9.56
+     - 8.40
+     - 9.63
+   * - Input / feedback / load switch, kohm
+     - 0.19 / 0.19 / 0.09
+     - 0.30 / 0.30 / 0.13
+     - 4.14 / 4.14 / 1.77
+     - 0.12 / 0.12 / 0.05
+   * - Latch threshold, mV
+     - -2.33
+     - 1.85
+     - -1.34
+     - 1.98
+   * - Latch delay at 0.1 mV, ns
+     - 3.6
+     - 4.7
+     - 9.5
+     - 3.0
+
+Every row of the specification is met at every crossing. Against the plan's targets:
+
+- The UGF is 1.11 to 1.34 MHz at three crossings, below the 1.6 MHz target, as at ff_hot.
+  The load switch is the cause (see the failure notes).
+- The DC gain is 58.3 dB at ff, 70 C, 1.14 V, below the 60 dB target and above the 55 dB
+  row.
+- The greatest step is 1.217 mV at ff, 70 C, 1.14 V, just above the 1.2 mV target.
+- vdac settles 9.67 us after power-up at ff, 70 C, 1.14 V, within the 10 us that en must
+  stay low, with 0.33 us to spare.
+- The latch threshold follows the capacitor corner, not the process: negative with the
+  capacitors low, positive with them high. The 295 fF MIM on its vref input balances a kick
+  that ota_out, which is not a MIM, takes. Divided by the integration gain it is about
+  0.04 mV at the input.
+- The calibration lands on code 32 at every crossing, because the nominal offset is below
+  half a step. These runs show the sequence and the switch to follower mode, not a search
+  landing elsewhere.
+
+Mismatch on the review decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make review-mismatch``, seeds 1 to 10 at each corner, after the fixes above. Sigma is
+the sample sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure (least to greatest, sigma)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Latch offset, mV
+     - -2.35 to 9.48, 3.78
+     - -0.92 to 10.95, 3.73
+     - -4.75 to 7.08, 3.92
+   * - Step 31 to 32, mV
+     - 0.865 to 1.076, 0.061
+     - 0.776 to 0.998, 0.064
+     - 1.002 to 1.229, 0.064
+   * - Step 15 to 16, mV
+     - 0.844 to 1.159, 0.085
+     - 0.755 to 1.084, 0.089
+     - 0.980 to 1.299, 0.093
+   * - Step 47 to 48, mV
+     - 0.858 to 1.180, 0.087
+     - 0.768 to 1.105, 0.091
+     - 0.995 to 1.322, 0.095
+   * - Greatest step, mV
+     - 1.005 to 1.180
+     - 0.920 to 1.105
+     - 1.135 to 1.333
+   * - Worst DNL, mV
+     - 0.036 to 0.129
+     - 0.037 to 0.132
+     - 0.037 to 0.127
+   * - Trim range, mV
+     - 30.0 to 34.4
+     - 27.3 to 32.0
+     - 34.3 to 39.96
+   * - Half step, mV
+     - -0.556 to -0.475
+     - -0.518 to -0.432
+     - -0.635 to -0.545
+
+- The latch's 3 sigma is 11.2 to 11.8 mV, and its worst mean plus 3 sigma 14.4 mV at
+  ss_cold, within the 20 mV budget. Its hysteresis is one bisection step (3 uV) or less.
+- The worst DNL always sits on a binary carry (7 to 8, 15 to 16, 47 to 48, 31 to 32, 55 to
+  56, 59 to 60). Its mean plus 3 sigma is 0.16 mV, within the 0.3 mV budget. The spread of
+  the step at 31 to 32, where 63 units change side, puts the unit's own spread at 0.7 to
+  0.9%, within the 1% budget.
+- With mismatch the step reaches 1.33 mV at ff_hot against the 1.2 mV target, so the
+  quantization term grows to ±0.67 mV against ±0.6 mV. The residual budget then sums to
+  about 1.5 mV, within ±2 mV.
+- The trim range at ss_cold is 27.3 mV on its worst seed, just above the 27 mV target.

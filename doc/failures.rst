@@ -35,6 +35,12 @@ Scratch runs read 3% more switch resistance than the sign-off runs
    without ``.spiceinit`` does not. Fix: scratch folders carry a ``.spiceinit`` with
    ``set ngbehavior=hsa``.
 
+The rst error of the decision-threshold deck moved with the netlist order
+   Symptom: the shift of the threshold by the rst edge read 0.3 uV, and 5.1 uV once the
+   bench sources were included after the blocks, on the same circuit at tt. Cause: the
+   threshold turns on microvolts at 0.6 V nodes, at the solver's resolution. Fix: none. The
+   figure is read as a few microvolts, far below the 0.3 mV allowed for the comparator.
+
 Switch network
 --------------
 
@@ -52,9 +58,10 @@ The reset switch injected up to 0.5 fC
 The switches put more on ota_out and the load than budgeted (open)
    Symptom: switch_cap reads 213 to 241 fF on ota_out in calibration, and 0.5 to 0.8 pF
    more on the follower load. Cause: the 2 kohm load switch at ss_cold is 160/260 um wide.
-   Not fixed: the loop still meets its rows (``loop``, 1.28 MHz and 71.6 degrees at the
-   worst corner), but the unity-gain frequency at ff_hot is below the plan's 1.6 MHz
-   target. A smaller load switch is the first thing to try.
+   Not fixed: the loop still meets its rows, but the unity-gain frequency is below the
+   plan's 1.6 MHz target at ff_hot (``loop``, 1.20 MHz after the output branch was
+   re-biased) and at three of the four crossings (1.11 to 1.34 MHz). A smaller load switch
+   is the first thing to try.
 
 Bias and core
 -------------
@@ -109,6 +116,27 @@ The sinks and the tail were thought to take one mismatch draw each
    tt, seeds 1 to 60, nfet_01v8 W 4.8 L 8 at 0.5 uA) gave sigma/mean of 0.216% for
    mult=25 m=25, 0.184% for 25 separate instances and 0.934% for one unit. Fix: none
    needed, and the offset before trim is not read pessimistically.
+
+The output cascode went into triode at the follower's peak
+   Symptom: ``op_audit`` read -31 mV of saturation margin on XM13 at ff, 70 C, 1.14 V with
+   0.85 V in, and 18 to 45 mV on XM13 and XM9 at other corners. Cause: the mirror (W/L 10,
+   vdsat 131 mV) and its cascode (80 mV) needed more than the 0.29 V left above 0.85 V out
+   at 1.14 V, and vbpc held the mirror drains 0.22 to 0.25 V below vdd. Fix: mirror at W/L
+   40 and cascodes at W/L 80, vbpc raised, vbnc lowered a little. Every device keeps 66 mV
+   or more at every corner over both supply and temperature ends.
+
+vg followed the input steps
+   Symptom: a 0.1 V step at the input moved vg by 56 mV, and 0.2 V by 115 mV, at tt.
+   Cause: the pair's wells couple about 1 pF into vg, which was fed through about
+   180 kohm. Fix: a 20 pF MIM on vg and 2 uA into 100 kohm, for 6 and 11 mV.
+
+Mismatch runs changed sample when a capacitor was added
+   Symptom: after the bypass on vg, the offset before trim at tt read -12.9 to 13.1 mV on
+   seeds 1 to 10 against -5.5 to 7.6 mV before. Cause: the kit's MIM draws a mismatch value
+   too, and drosa_bias is expanded before drosa_core, so every later device took another
+   draw. With the capacitor left out of the netlist, the same seeds on the new sizes read -5.8
+   to 8.3 mV.
+   Fix: none needed. Seeded figures are compared only within one netlist.
 
 ``could not find a valid modelname`` for nfet_01v8
    Symptom: the netlist failed to load. Cause: no model bin below W 0.42 um. Fix: W of

@@ -26,7 +26,7 @@ DROSA is a low-voltage buffer macro for the SKY130 sensor-interface chip. Its co
 
 | Block | Source | Contents |
 |---|---|---|
-| drosa_bias | xschem/drosa_bias.sch | Cascode bias mirrored from the 5 uA bench current, pair gate bias vg, DAC unit bias |
+| drosa_bias | xschem/drosa_bias.sch | Cascode bias mirrored from the 5 uA bench current, pair gate bias vg with a 20 pF MIM bypass, DAC unit bias |
 | drosa_core | xschem/drosa_core.sch | drosa_ota (bulk-driven pair in four ABBA wells, folded cascode, low-voltage cascode mirror) and drosa_trim_dac (63 units, a fixed unit, a half-step unit) |
 | drosa_switches | xschem/drosa_switches.sch | Low-Vt transmission gates for calibration and follower mode, reset switch with dummies |
 | drosa_latch | xschem/drosa_latch.sch | StrongARM with a low-Vt input pair and a NAND SR latch |
@@ -72,7 +72,7 @@ The specification holds the gain, unity-gain frequency, phase margin and noise r
 | trim_en | input | digital | High: calibrated code. Low: code 32 (zero trim), for the offset before trim |
 | done | output | digital | High once the follower is closed |
 
-en must not be tied to vdd. The controller is reset only by en low, and the DAC bias line needs up to 9.6 us after power-up (``dac_settle`` at ff_hot, schematic) before the search can trust it.
+en must not be tied to vdd. The controller is reset only by en low, and the DAC bias line needs up to 9.7 us after power-up (``dac_settle`` at ff, 70 C, 1.14 V, schematic, run by `make crossings`) before the search can trust it.
 
 ## Use
 
@@ -80,12 +80,14 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make run     # netlists, the controller model and the whole circuit at tt, printing its figures
-make check   # what CI runs: build, pytest, signoff run, then the pending list
+make check   # what CI runs: build, pytest, signoff run on each configuration, then the pending list
 ```
 
 `make` builds the xschem netlists under build/xschem and the Verilator model of sar_ctrl for d_cosim under build/cosim. `make check` also makes a Python environment in build/venv from requirements.txt. `.ci/run` installs the system packages and calls `make check`. The design review decks run at tt with `make design-review`.
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with d_cosim, xschem, Verilator and the sky130A kit under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run signoff/drosa.toml` is signed off. Until then the run ends in SIGNOFF OPEN when every miss stands in signoff/pending, and CI passes on that, while SIGNOFF FAIL or ERROR fails CI.
+Two longer runs stay outside CI and are recorded in doc/design_review.rst. `make crossings` runs each block's shortest bench and the calibration, loop, follower and wells decks at the four crossings of the ranges (benches/crossings.toml). `make review-mismatch` runs the latch offset and trim-step decks on seeds 1 to 10 at every corner, and the kit's mult check (benches/review_mismatch.toml).
+
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with d_cosim, xschem, Verilator and the sky130A kit under $PDK_ROOT. There are two configurations: signoff/drosa.toml holds every row of the specification on the schematic, and signoff/drosa_core.toml will hold the drawn core's unity-gain frequency on its extracted layout. Only a last line of SIGNOFF PASS from `signoff run` on each is signed off. Until then the run ends in SIGNOFF OPEN when every miss stands in signoff/pending, and CI passes on that, while SIGNOFF FAIL or ERROR fails CI.
 
 ## Documents
 
