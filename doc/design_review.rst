@@ -51,7 +51,8 @@ re-biased the output branch and bypassed vg.
      - One half-step unit enters a folded node only while cal is high.
      - ``trim_step`` (half_step_mv); ``calibration`` (rows residual_offset and function,
        10 and 3 seeds)
-     - tt: half step -0.510 mV, residual -0.46 to 0.52 mV on seeds 1 to 10.
+     - tt: half step -0.510 mV. Residual -0.50 to 0.56 mV on seeds 1 to 10 at every
+       corner (``signoff run``).
    * - 4
      - The DAC bias line cannot settle in four clocks when released from a rail, so a wrong
        early bit leaves 12 to 45 mV.
@@ -79,8 +80,9 @@ re-biased the output branch and bypassed vg.
      - major
      - Sinks and mirror at L of 4 um or more. Range from the step deck at ss_cold.
      - ``calibration`` (row offset_before_trim, 3 sigma of 10 seeds); ``trim_step``
-     - tt: sigma of 10 seeds 4.3 mV (``calibration``, seeds 1 to 10). Range at ss_cold
-       29.4 mV nominal, 27.3 to 32.0 mV over seeds 1 to 10.
+     - Sigma of seeds 1 to 10 (``signoff run``): 4.3, 4.0 and 4.8 mV at tt, ss_cold and
+       ff_hot, so ff_hot is over the 4.5 mV budget. Its range is 34.3 mV or more on every
+       seed, above 6 sigma. Range at ss_cold 27.3 to 32.0 mV over the same seeds.
    * - 7
      - A loop break at inn_int with an L-C pair hides the inn wells and reads the UGF about
        24% high.
@@ -215,10 +217,10 @@ bench.
        decks.
      - Every figure of the seven decks printed the same at tt before and after the change.
 
-A planted fault keeps the follower's feedback switch honest. Its patch gives the PMOS of
-the feedback gate the NMOS's gate line, a slip in the switch generator's table. With it the
-THD reads -11.3 dBc at ss_cold and -35.4 dBc at tt, because the NMOS alone cannot pass
-0.85 V, so the row follower_thd fails. ff_hot still reads -66.0 dBc.
+A planted fault guards the follower's feedback switch. Its patch gives the PMOS of the
+feedback gate the NMOS's gate line, a slip in the switch generator's table. The NMOS alone
+cannot pass the top of the swing, so in the sign-off run the THD read -11.9 dBc at ss_cold
+and also missed at tt, while ff_hot read -65.7 dBc, and the row follower_thd failed.
 
 Crossings
 ~~~~~~~~~

@@ -36,25 +36,28 @@ DROSA is a low-voltage buffer macro for the SKY130 sensor-interface chip. Its co
 
 ## Results
 
-Figures from spec/table.md of the sign-off run `signoff run signoff/drosa.toml` made for this revision. Every figure is from the schematic (no block is drawn yet), over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 70 C), with seeds 1 to 10 where the row takes mismatch.
+Figures from spec/table.md of the sign-off run `signoff run signoff/drosa.toml` that `.ci/run` made in a clean clone of this revision's design (commit 79ca0ad; later commits change only documents). Every figure is from the schematic (no block is drawn yet), over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 70 C), with seeds 1 to 10 where the row takes mismatch.
 
 | Row | Limit | Worst | Where | Range over runs | Status |
 |---|---|---|---|---|---|
-| Residual offset after calibration, 10 seeds | ±2 mV | -0.54 mV | ss_cold seed 10 | -0.54 to 0.50 mV | met, schematic |
-| Whole circuit calibrates and follows, tt, 3 seeds | ±2 mV | -0.48 mV | tt seed 2 | -0.48 to -0.04 mV | met, schematic |
-| Whole circuit calibrates and follows, every corner, 3 seeds | ±2 mV | -0.53 mV | ff_hot seed 2 | -0.53 to 0.13 mV | met, schematic |
-| Out follows inp at 0.5 V after calibration, 3 seeds | ±5 mV | -0.41 mV | ff_hot seed 2 | -0.41 to 0.21 mV | met, schematic |
-| Out follows inp at 0.7 V after calibration, 3 seeds | ±5 mV | -0.63 mV | ff_hot seed 2 | -0.63 to 0.06 mV | met, schematic |
+| Residual offset after calibration, 10 seeds | ±2 mV | 0.56 mV | ff_hot seed 1 | -0.50 to 0.56 mV | met, schematic |
+| Whole circuit calibrates and follows, tt, 3 seeds | ±2 mV | -0.46 mV | tt seed 3 | -0.46 to 0.05 mV | met, schematic |
+| Whole circuit calibrates and follows, every corner, 3 seeds | ±2 mV | 0.56 mV | ff_hot seed 1 | -0.46 to 0.56 mV | met, schematic |
+| Out follows inp at 0.5 V after calibration, 3 seeds | ±5 mV | 0.66 mV | ff_hot seed 1 | -0.32 to 0.66 mV | met, schematic |
+| Out follows inp at 0.7 V after calibration, 3 seeds | ±5 mV | -0.63 mV | tt seed 3 | -0.63 to 0.46 mV | met, schematic |
 | Calibration done after enable | 40 us | 33.5 us | ss_cold | 33.5 us | met, schematic |
-| Open-loop DC gain at 0.6 V out | 55 dB | 62.2 dB | ff_hot | 62.2 to 64.6 dB | met, schematic |
-| Unity-gain frequency into 2 pF | 1 MHz | 1.28 MHz | ff_hot | 1.28 to 1.71 MHz | met, schematic |
-| Phase margin into 2 pF | 60 deg | 71.6 deg | ss_cold | 71.6 to 74.1 deg | met, schematic |
-| Follower THD, 0.5 Vpp, 10 kHz | -55 dBc | -61.0 dBc | tt | -63.2 to -61.0 dBc | met, schematic |
-| Power in follower mode, bench current included | 100 uW | 50.1 uW | tt | | met, schematic |
-| Well forward bias, 0.35 to 0.85 V in, 70 C | 300 mV | 201 mV | ss, 70 C | 51 to 201 mV | met, schematic |
-| Input-referred noise, 100 Hz to 100 kHz (stretch) | 60 uVrms | 42.6 uVrms | ff_hot | 33.8 to 42.6 uVrms | met, schematic |
-| PSRR at 1 kHz (stretch) | 50 dB | 60.9 dB | ff_hot | 60.9 to 64.9 dB | met, schematic |
-| Offset before trim, 3 sigma of 10 seeds (reported) | | 5.5 mV | tt | -5.8 to 8.6 mV | schematic |
+| Open-loop DC gain at 0.6 V out | 55 dB | 59.6 dB | ff_hot | 59.6 to 61.6 dB | met, schematic |
+| Unity-gain frequency into 2 pF | 1 MHz | 1.20 MHz | ff_hot | 1.20 to 1.55 MHz | met, schematic |
+| Phase margin into 2 pF | 60 deg | 72.6 deg | ss_cold | 72.6 to 74.3 deg | met, schematic |
+| Follower THD, 0.5 Vpp, 10 kHz | -55 dBc | -60.8 dBc | tt | -62.9 to -60.8 dBc | met, schematic |
+| Power in follower mode, bench current included | 100 uW | 51.1 uW | tt | | met, schematic |
+| Well forward bias, 0.35 to 0.85 V in, 70 C | 300 mV | 205 mV | ss, 1.14 V, 70 C | 48 to 205 mV | met, schematic |
+| Output branch headroom, 1.14 and 1.32 V, 0 and 70 C (project row) | 50 mV | 66.0 mV | ff, 1.32 V, 70 C | 66.0 to 80.4 mV | met, schematic |
+| Input-referred noise, 100 Hz to 100 kHz (stretch) | 60 uVrms | 42.4 uVrms | ff_hot | 33.4 to 42.4 uVrms | met, schematic |
+| PSRR at 1 kHz (stretch) | 50 dB | 53.5 dB | ff_hot | 53.5 to 62.6 dB | met, schematic |
+| Offset before trim, 3 sigma of 10 seeds (reported) | | 14.4 mV | ff_hot | mean ±3 sigma from -13.8 to 15.1 mV | schematic |
+
+The crossings of the ranges give a wells figure of 210 mV at ss, 1.32 V, 70 C, above the 205 mV of the sign-off corners, and every row is met there too (`make crossings`, doc/design_review.rst). The second configuration, `signoff run signoff/drosa_core.toml`, met unity_gain_frequency on the schematic at 1.20 to 1.55 MHz in the same run, and stays open until the core is drawn.
 
 The specification holds the gain, unity-gain frequency, phase margin and noise rows on the extracted core, which is not drawn yet. Those rows, the model's rows and the controller's bench, reset test and flow rows stand open in signoff/pending with their reasons.
 
