@@ -1,3 +1,5 @@
+set input_units [units]
+set input_snap [snap]
 load drosa_ota_input
 box -1000um -1000um 1000um 1000um
 select area
@@ -36,11 +38,17 @@ proc input_stack {x y} {
 }
 
 # Generator calls must see the magicrc's own units and snap.
-proc input_pfet {w l nf} {
+# Device cells take the cell's prefix, so that other parts of the core never share them.
+proc input_pfet {role w l nf} {
+    set name drosa_ota_input_$role
+    if {[cellname list exists $name] ne "0"} {
+        cellname delete $name
+    }
     units default
     snap lambda
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
+    set generated [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
         w $w l $l nf $nf topc 1 botc 0 viagb 100 viagt 100]
+    cellname rename $generated $name
     set bbox [cellname list property $name FIXED_BBOX]
     set width [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
     set height [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]
@@ -90,10 +98,10 @@ proc input_strap {device x y strips ystrap} {
 }
 
 # DEVICES
-set pair [input_pfet 10 1 20]
-set pair_dummy [input_pfet 10 1 2]
-set tail [input_pfet 4 2 9]
-set tail_dummy [input_pfet 4 2 1]
+set pair [input_pfet pair 10 1 20]
+set pair_dummy [input_pfet pair_dummy 10 1 2]
+set tail [input_pfet tail 4 2 9]
+set tail_dummy [input_pfet tail_dummy 4 2 1]
 
 set pair_w [dict get $pair width]
 set pair_h [dict get $pair height]
@@ -118,9 +126,9 @@ set y_vdd_top 2.0
 set y_tail 1.2
 set y_pair [expr {$y_tail + $tail_h + 2.4}]
 set y_pair_top [expr {$y_pair + $pair_h}]
-set y_vg [expr {$y_pair_top + 1.25}]
-set y_inp [expr {$y_vg + 1.8}]
-set y_inn [expr {$y_inp + 1.8}]
+set y_inp [expr {$y_pair_top + 1.25}]
+set y_vg [expr {$y_inp + 1.8}]
+set y_inn [expr {$y_vg + 1.8}]
 set cell_h [input_snap [expr {$y_inn + 1.7}]]
 
 set x_tail [expr {$x_centre - $tail_w / 2.0}]
@@ -169,29 +177,28 @@ foreach x [list $x_b1 $x_b2] {
 }
 
 # PAIR GATES AND WELLS
-set vg_right 0
-set inp_right 0
-set inn_right 0
+# The vg bus runs between the two well buses, and all three end together, so that
+# inp_int and inn_int couple equally to it.
+set bus_right [expr {$x_a2 + $pair_w / 2.0 + 2.4}]
 foreach x [list $x_a1 $x_b1 $x_b2 $x_a2] net {inp_int inn_int inn_int inp_int} {
     set y_bar [input_gate_bar $pair $x $y_pair]
     set x_gate [expr {$x + $pair_w / 2.0 - 2.0}]
-    input_via1 $x_gate $y_bar
-    input_rect metal2 [expr {$x_gate - 0.25}] $y_bar [expr {$x_gate + 0.25}] [expr {$y_vg + 0.25}]
-    set vg_right [expr {$x_gate + 0.25}]
+    input_stack $x_gate $y_bar
+    input_rect metal3 [expr {$x_gate - 0.4}] [expr {$y_bar - 0.2}] [expr {$x_gate + 0.4}] [expr {$y_vg + 0.4}]
+    input_via2 $x_gate $y_vg
 
     set x_well [expr {$x + $pair_w / 2.0 + 2.0}]
     set y_bus [expr {$net eq "inp_int" ? $y_inp : $y_inn}]
     input_stack $x_well [expr {$y_pair_top + 0.045}]
     input_rect metal3 [expr {$x_well - 0.4}] [expr {$y_pair_top - 0.2}] [expr {$x_well + 0.4}] [expr {$y_bus + 0.4}]
     input_via2 $x_well $y_bus
-    if {$net eq "inp_int"} {set inp_right [expr {$x_well + 0.25}]} else {set inn_right [expr {$x_well + 0.25}]}
 
     input_box [expr {$x + 1.0}] [expr {$y_pair_top - 0.1}] [expr {$x + 1.5}] [expr {$y_pair_top + 0.1}]
     label $net c metal1
 }
-input_rect metal2 0 [expr {$y_vg - 0.25}] $vg_right [expr {$y_vg + 0.25}]
-input_rect metal2 0 [expr {$y_inp - 0.25}] $inp_right [expr {$y_inp + 0.25}]
-input_rect metal2 0 [expr {$y_inn - 0.25}] $inn_right [expr {$y_inn + 0.25}]
+foreach y [list $y_inp $y_vg $y_inn] {
+    input_rect metal2 0 [expr {$y - 0.25}] $bus_right [expr {$y + 0.25}]
+}
 
 # FOLD RISERS
 set x_fold_p [expr {$x_centre - 3.0}]
@@ -281,3 +288,5 @@ writeall force
 array unset ::pins_drosa_ota_input
 array set ::pins_drosa_ota_input $pin_rects
 set ::bbox_drosa_ota_input [list 0 0 $cell_w $cell_h]
+units {*}$input_units
+snap $input_snap
