@@ -204,7 +204,7 @@ namespace eval ::drosa_ota_input {
             paint_rect metal3 [expr {$x_well - 0.4}] [expr {$y_pair_top - 0.2}] [expr {$x_well + 0.4}] [expr {$y_bus + 0.4}]
             via2_at $x_well $y_bus
 
-            set_box [expr {$x + 1.0}] [expr {$y_pair_top - 0.1}] [expr {$x + 1.5}] [expr {$y_pair_top + 0.1}]
+            paint_rect metal1 [expr {$x + 1.0}] [expr {$y_pair_top - 0.1}] [expr {$x + 1.5}] [expr {$y_pair_top + 0.1}]
             label $net c metal1
         }
         foreach y [list $y_inp $y_vg $y_inn] {
