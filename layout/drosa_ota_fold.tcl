@@ -118,6 +118,7 @@ proc drosa_ota_fold::device {kind w l nf} {
     variable devices
     set key "$kind $w $l $nf"
     if {![info exists cache($key)]} {
+        units default
         snap lambda
         set generated [magic::gencell_makecell sky130::sky130_fd_pr__$kind \
             w $w l $l nf $nf guard 0 topc 1 botc 0]
@@ -182,8 +183,8 @@ proc drosa_ota_fold::place_row {instances x y} {
     return $placed
 }
 
-# Supply strips and dummy gates go down to the tap below in metal1; signal strips get a via1
-# on the track of their net. Gate pads of one signal net are joined into one metal1 line,
+# Supply strips and dummy gates go down to the tap below in metal1, and every strip gets a
+# via1 on the track of its net if the row has one. Gate pads of one signal net are joined into one metal1 line,
 # whose centre y is returned.
 proc drosa_ota_fold::wire_row {placed supply tap_y tracks} {
     set gate_y 0
@@ -197,7 +198,8 @@ proc drosa_ota_fold::wire_row {placed supply tap_y tracks} {
         foreach x $strips net $nets {
             if {$net eq $supply} {
                 rect metal1 [expr {$x - 0.115}] [expr {$tap_y + 0.21}] [expr {$x + 0.115}] [expr {$y1 + 0.1}]
-            } elseif {[dict exists $tracks $net]} {
+            }
+            if {[dict exists $tracks $net]} {
                 via1 $x [dict get $tracks $net]
             }
         }
@@ -268,6 +270,9 @@ proc drosa_ota_fold::cascode_group {side nf} {
 }
 
 proc drosa_ota_fold::build {} {
+    set caller_units [units]
+    set caller_snap [snap]
+
     # ROW CONTENTS
     # Sinks: five rows of units L 8 in pairs that share a drain, A for XM6 (fold_p) and B for
     # XM7 (fold_n). The array is point-symmetric with A and B exchanged, so both sides have
@@ -363,18 +368,22 @@ proc drosa_ota_fold::build {} {
         set channel [expr {$y + 0.65 + 0.35 + $below}]
         set x [expr {$xc - [row_width $instances] / 2.0}]
         set placed [place_row $instances $x $channel]
-        set centre [centre_y $placed]
-        # Tracks swap from row to row so that fold_p and fold_n see the same neighbours
-        if {$index % 2} {
-            set tracks [dict create fold_p [expr {$centre - 0.8}] fold_n [expr {$centre + 0.8}]]
-        } else {
-            set tracks [dict create fold_p [expr {$centre + 0.8}] fold_n [expr {$centre - 0.8}]]
-        }
+        # A vss track shields fold_p from fold_n. It sits midway between the gate line and the
+        # tap, and the two swap from row to row, so that they see the same neighbours.
+        set pad [lindex [dict get [lindex $placed 0] gates] 0]
+        set centre [grid [expr {([lindex $pad 1] + [lindex $pad 3]) / 4.0 + ($y + 0.325) / 2.0}]]
+        set side [expr {$index % 2 ? -1.4 : 1.4}]
+        set tracks [dict create fold_p [expr {$centre + $side}] vss $centre fold_n [expr {$centre - $side}]]
         set gate_y [wire_row $placed vss $y $tracks]
         lassign [span $placed] x1 x2
         dict for {net track} $tracks {
             hwire metal2 $track $x1 $x2
-            via2 [dict get $strap_x $net] $track
+        }
+        foreach net {fold_p fold_n} {
+            via2 [dict get $strap_x $net] [dict get $tracks $net]
+        }
+        foreach x $vss_straps {
+            via2 $x $centre
         }
         gate_to_strap $placed vss $gate_y [dict get $margin_x vbn]
         lappend sink_gates $gate_y
@@ -407,8 +416,8 @@ proc drosa_ota_fold::build {} {
     set x [expr {$xc - [row_width $nmos_cascode] / 2.0}]
     set placed [place_row $nmos_cascode $x $channel]
     set centre [centre_y $placed]
-    set nmos_tracks [dict create mir [expr {$centre + 1.8}] fold_p [expr {$centre + 0.6}] \
-        fold_n [expr {$centre - 0.6}] ota_out [expr {$centre - 1.8}]]
+    set nmos_tracks [dict create mir [expr {$centre + 2.0}] fold_p [expr {$centre + 1.0}] \
+        vss $centre fold_n [expr {$centre - 1.0}] ota_out [expr {$centre - 2.0}]]
     set vbnc_gate [wire_row $placed vss $y $nmos_tracks]
     lassign [span $placed] x1 x2
     dict for {net track} $nmos_tracks {
@@ -520,8 +529,10 @@ proc drosa_ota_fold::build {} {
     via2 $hold_x $hold_track
     set pair_gate_x [expr {([lindex [dict get [lindex $pair 0] gates] 0 0] + \
         [lindex [dict get [lindex $pair 0] gates] 0 2]) / 2.0}]
+    # The hold line runs on past XM15 so that it lies over fold_n as it does over fold_p
     via1 $pair_gate_x $pair_gate
-    hwire metal2 $pair_gate $hold_x $pair_gate_x 0.32
+    via1 [expr {2 * $xc - $pair_gate_x}] $pair_gate
+    hwire metal2 $pair_gate $hold_x [expr {$xc + 6.8}] 0.32
     via2 $hold_x $pair_gate
     lassign [dict get [lindex $pair 0] strips] fold_p_strip - fold_n_strip
     foreach net {fold_p fold_n} strip [list $fold_p_strip $fold_n_strip] {
@@ -624,6 +635,8 @@ proc drosa_ota_fold::build {} {
     save drosa_ota_fold
     variable devices
     writeall force drosa_ota_fold {*}$devices
+    units {*}$caller_units
+    snap $caller_snap
 }
 
 drosa_ota_fold::build
