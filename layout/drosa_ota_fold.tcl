@@ -1,7 +1,6 @@
 namespace eval drosa_ota_fold {
     variable devices {}
     variable cache
-    array set cache {}
 }
 
 # DRAWING HELPERS
@@ -86,19 +85,19 @@ proc drosa_ota_fold::read_device {name} {
         if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
             continue
         }
-        set box [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        set shape [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
         switch -- $layer {
-            ndiffc - pdiffc { lappend strips $box }
-            polycont { lappend gates $box }
-            nmos - pmoslvt { set channel $box }
+            ndiffc - pdiffc { lappend strips $shape }
+            polycont { lappend gates $shape }
+            nmos - pmoslvt { set channel $shape }
             ndiff - pdiff {
-                set x1 [expr {min($x1, [lindex $box 0])}]
-                set x2 [expr {max($x2, [lindex $box 2])}]
+                set x1 [expr {min($x1, [lindex $shape 0])}]
+                set x2 [expr {max($x2, [lindex $shape 2])}]
             }
         }
         if {$layer ni {checkpaint nwell pwell}} {
-            set y1 [expr {min($y1, [lindex $box 1])}]
-            set y2 [expr {max($y2, [lindex $box 3])}]
+            set y1 [expr {min($y1, [lindex $shape 1])}]
+            set y2 [expr {max($y2, [lindex $shape 3])}]
         }
     }
     set centres {}
@@ -323,10 +322,28 @@ proc drosa_ota_fold::build {} {
     set xm16 {pfet_01v8_lvt 0.42 20 1 {vdd hold} {vbn}}
 
     # DEVICES FIRST, THEN THE CELL
-    # A .mag left by an earlier run would be loaded with its old instances, so it goes first
+    # An earlier build, in memory or in a .mag, is cleared, so that no old instance or device
+    # name survives into this one.
+    variable cache
+    variable devices
+    if {[cellname list exists drosa_ota_fold] ne 0} {
+        load drosa_ota_fold
+        box -1000um -1000um 1000um 1000um
+        select area
+        delete
+        erase *
+        select clear
+    }
+    foreach old [cellname list allcells] {
+        if {[string match drosa_ota_fold_* $old]} {
+            cellname delete $old
+        }
+    }
     foreach stale [glob -nocomplain drosa_ota_fold.mag drosa_ota_fold_*.mag] {
         file delete $stale
     }
+    array unset cache
+    set devices {}
     foreach instances [list {*}$sink_rows $nmos_cascode {*}$cascode_rows \
             [list $clamp_xm17 $clamp_pair $xm16 $mirror]] {
         foreach instance $instances {
@@ -633,7 +650,6 @@ proc drosa_ota_fold::build {} {
     set ::bbox_drosa_ota_fold [list 0 0 $width $height]
 
     save drosa_ota_fold
-    variable devices
     writeall force drosa_ota_fold {*}$devices
     units {*}$caller_units
     snap $caller_snap
