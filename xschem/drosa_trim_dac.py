@@ -57,19 +57,21 @@ class Schematic:
         self.lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 {{name=p{self.labels} lab={net}}}")
 
 
-def unit(sheet, x, y, name, drain):
-    source = "vdd"
-    for section in range(UNIT_SECTIONS):
-        last = section == UNIT_SECTIONS - 1
-        node = drain if last else f"{name}_s{section}"
-        sheet.fet("pfet_01v8_lvt", x, y + 100 * section, node, "vdac", source, "vdd",
-                  UNIT_WIDTH, UNIT_LENGTH)
-        source = node
-
-
 def transmission_gate(sheet, x, y, near, far, gate, gate_bar):
     sheet.fet("nfet_01v8_lvt", x, y, far, gate, near, "vss", 0.42, 0.15)
     sheet.fet("pfet_01v8_lvt", x + 140, y, far, gate_bar, near, "vdd", 0.42, 0.35)
+
+
+def unit(sheet, x, y, name, on, on_bar, high, low):
+    source = "vdd"
+    for section in range(UNIT_SECTIONS):
+        node = f"{name}_s{section}"
+        sheet.fet("pfet_01v8_lvt", x, y + 100 * section, node, "vdac", source, "vdd",
+                  UNIT_WIDTH, UNIT_LENGTH)
+        source = node
+    switch_y = y + 100 * UNIT_SECTIONS + 60
+    transmission_gate(sheet, x, switch_y, source, high, on, on_bar)
+    transmission_gate(sheet, x, switch_y + 100, source, low, on_bar, on)
 
 
 def inverter(sheet, x, y, input_net, output_net):
@@ -79,40 +81,33 @@ def inverter(sheet, x, y, input_net, output_net):
 
 def main():
     sheet = Schematic()
-    unit_pitch = 120
-    column_depth = 100 * UNIT_SECTIONS + 100
+    unit_pitch = 300
+    column_depth = 100 * UNIT_SECTIONS + 400
 
     sheet.text(0, -400, "MATCHED UNITS, ONE WELL AT VDD", 0.3)
     sheet.text(0, -360, "Each unit is 4 sections of W 0.5 L 20 in series (W/L 1/160, 40 um2): "
                         "about 22 nA in strong inversion, 1% current sigma from 1.7 mV of VT sigma")
+    sheet.text(0, -330, "Every unit carries its own low-Vt transmission gates of minimum size, "
+                        "each passing one unit's current, so the steering works with the folded nodes "
+                        "anywhere from vss to vdd/2")
+    groups = [(f"bit{k}", 2 ** k, f"code{k}", f"code{k}_n", "fold_n", "fold_p",
+               f"bit {k}: high to fold_n") for k in range(6)]
+    groups += [("fixed", 1, "vss", "vdd", "fold_n", "fold_p", "fixed unit: always to fold_p"),
+               ("halfstep", 1, "half", "half_n", "fold_p", "vss",
+                "half unit: fold_p while half is high")]
     x = 0
-    groups = [(f"bit{k}", 2 ** k) for k in range(6)] + [("fixed", 1), ("halfstep", 1)]
-    for group, count in groups:
-        sheet.text(x, -300, f"{group}: {count} unit" + ("s" if count > 1 else ""))
+    for group, count, on, on_bar, high, low, note in groups:
+        sheet.text(x, -300, note)
         for index in range(count):
-            column_x = x + index * unit_pitch
-            unit(sheet, column_x, -200, f"{group}_u{index}", group)
+            unit(sheet, x + index * unit_pitch, -200, f"{group}_u{index}", on, on_bar, high, low)
         x += count * unit_pitch + 100
 
     y = -200 + column_depth + 300
-    sheet.text(0, y - 140, "STEERING", 0.3)
-    sheet.text(0, y - 100, "Low-Vt transmission gates of minimum size, each passing at most 0.7 uA, "
-                           "so the steering works with the folded nodes anywhere from vss to vdd/2")
+    sheet.text(0, y - 100, "COMPLEMENTS", 0.3)
     x = 0
-    for k in range(6):
-        code, code_bar = f"code{k}", f"code{k}_n"
-        sheet.text(x, y - 60, f"bit {k}: high to fold_n")
-        transmission_gate(sheet, x, y, f"bit{k}", "fold_n", code, code_bar)
-        transmission_gate(sheet, x, y + 200, f"bit{k}", "fold_p", code_bar, code)
-        inverter(sheet, x, y + 400, code, code_bar)
+    for control in [f"code{k}" for k in range(6)] + ["half"]:
+        inverter(sheet, x, y, control, f"{control}_n")
         x += 400
-    sheet.text(x, y - 60, "fixed unit: always to fold_p")
-    transmission_gate(sheet, x, y, "fixed", "fold_p", "vdd", "vss")
-    x += 400
-    sheet.text(x, y - 60, "half unit: fold_p while half is high")
-    transmission_gate(sheet, x, y, "halfstep", "fold_p", "half", "half_n")
-    transmission_gate(sheet, x, y + 200, "halfstep", "vss", "half_n", "half")
-    inverter(sheet, x, y + 400, "half", "half_n")
 
     for index, (kind, net) in enumerate(PORTS):
         sheet.port(kind, -400, -400 + 20 * index, net)
