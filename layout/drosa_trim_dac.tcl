@@ -30,8 +30,12 @@ variable hole {3.4 0.9 7.8 3.0}
 # STRIP X IN A UNIT
 array set strip {vdd 0.44 on_bar 1.2 out_a 3.6 vss 5.6 out_b 8.1 on 10.0 vdac 12.0}
 
-# TRACK SLOTS IN A ROW
-variable fixed_slots {vdd vss vdac fold_n fold_p}
+# TRACKS IN A ROW
+# fold_n and fold_p take the outer tracks with 1 um or more to their neighbours, which keeps
+# the wiring on the folded nodes low. They swap sides every row, so a row boundary
+# never puts fold_n beside fold_p.
+variable fixed_slots {vdd vss vdac}
+variable edge_tracks {0.9 9.4}
 
 # CELL FRAME
 variable array_x 19.5
@@ -80,7 +84,7 @@ proc tap {kind x y} {
 }
 
 proc slot_y {index} {
-    return [expr {0.9 + 0.85 * $index}]
+    return [expr {2.35 + 0.7 * $index}]
 }
 
 # Every unit and dummy carries its own n-tap on the vdd track, because the ring alone
@@ -279,6 +283,7 @@ proc top {} {
     variable rows
     variable strip
     variable fixed_slots
+    variable edge_tracks
     variable trunk_nets
     variable controls
     clear drosa_trim_dac
@@ -315,6 +320,13 @@ proc top {} {
         foreach net $slots {
             set track($net) [expr {$y + [slot_y [lsearch $slots $net]]}]
         }
+        if {[llength $slots] > 1} {
+            set edges [expr {$row % 2 ? [lreverse $edge_tracks] : $edge_tracks}]
+            foreach net {fold_n fold_p} edge $edges {
+                set track($net) [expr {$y + $edge}]
+                lappend slots $net
+            }
+        }
 
         for {set column 0} {$column < $columns} {incr column} {
             set x [expr {$array_x + $column * $unit_width}]
@@ -349,7 +361,8 @@ proc top {} {
                 rect metal3 [expr {$array_x + 0.2}] [expr {$ty - 0.2}] [expr {$vdd_x + 0.2}] [expr {$ty + 0.2}]
                 via2 $vdd_x $ty
             } else {
-                rect metal3 [expr {$array_x + 0.2}] [expr {$ty - 0.2}] [expr {$fold_x($net) + 0.2}] [expr {$ty + 0.2}]
+                set start [expr {$array_x + $unit_width + $strip(out_a) - 0.2}]
+                rect metal3 $start [expr {$ty - 0.2}] [expr {$fold_x($net) + 0.2}] [expr {$ty + 0.2}]
                 via2 $fold_x($net) $ty
                 if {![info exists fold_low($net)]} {
                     set fold_low($net) $ty
