@@ -106,7 +106,6 @@ proc clear {cell} {
     box values -1000000i -1000000i 1000000i 1000000i
     select area
     delete
-    erase
 }
 
 # DEVICES
@@ -184,8 +183,8 @@ proc unit {} {
     rect metal1 0.28 2.53 0.6 [expr {$bottom + 0.07}]
     mcon 0.445 2.7
     rect locali 0.35 2.6 8.765 2.8
-    foreach x {2.2 4.4 6.8 9.0} pitch {0.32 0.22 0.22 0.32} {
-        set left [expr {$x - $pitch - 0.085}]
+    foreach x {2.2 4.4 6.8 9.0} offset {0.32 0.22 0.22 0.32} {
+        set left [expr {$x - $offset - 0.085}]
         rect locali $left [expr {$y - 0.05}] [expr {$left + 0.17}] 2.8
     }
 
@@ -480,10 +479,13 @@ proc top {} {
     save drosa_trim_dac
 }
 
+# The generators need the magicrc's snap setting; the caller's is put back at the end.
+set caller_snap [snap]
 devices
 unit
 dummy
 inverter
 top
 writeall force
+snap $caller_snap
 }
