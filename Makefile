@@ -5,14 +5,15 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := drosa_bias drosa_core drosa_switches drosa_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/sar_ctrl.so
+LAYOUT := build/layout/drosa_core.mag
 CONFIG := signoff/drosa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlists cosim venv run check test signoff design-review \
+.PHONY: all netlists cosim layout layout-plot venv run check test signoff design-review \
         trim-step dac-settle decision-threshold loop-breaks crossings review-mismatch clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -33,6 +34,25 @@ $(COSIM): rtl/sar_ctrl.sv cosim/sar_ctrl_cosim.sv
 	  ../../cosim/sar_ctrl_cosim.sv ../../rtl/sar_ctrl.sv > vlnggen.log 2>&1 \
 	  || { tail -30 vlnggen.log >&2; exit 1; }
 	mv build/cosim/.so $@
+
+# LAYOUT OF THE CORE
+# Magic runs in build/layout, so the device cells land beside the core. A Tcl error ends
+# the script without a save and Magic still exits 0, so the log is read as well.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT)
+
+$(LAYOUT): $(wildcard layout/*.tcl)
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/drosa_core.tcl < /dev/null > magic.log 2>&1
+	@if grep -q '^Error' build/layout/magic.log || ! test -f $@; then \
+	  tail -20 build/layout/magic.log >&2; rm -f $@; exit 1; fi
+
+# KLayout's Python module lives in the EDA tree, not in the project's venv.
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/drosa_core.gds doc/drosa_core_layout.png
 
 # PYTHON FOR THE MEASUREMENTS AND TESTS
 venv: $(VENV)/.installed

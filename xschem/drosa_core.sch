@@ -30,27 +30,7 @@ C {lab_pin.sym} 320 60 0 0 {name=p21 lab=code5}
 C {lab_pin.sym} 320 80 0 0 {name=p22 lab=half}
 C {lab_pin.sym} 480 -100 0 1 {name=p23 lab=fold_p}
 C {lab_pin.sym} 480 -80 0 1 {name=p24 lab=fold_n}
-C {capa.sym} 700 0 0 0 {name=C1 m=1 value=15f}
-C {lab_pin.sym} 700 -30 0 1 {name=p25 lab=fold_p}
-C {lab_pin.sym} 700 30 0 1 {name=p26 lab=vss}
-C {capa.sym} 820 0 0 0 {name=C2 m=1 value=15f}
-C {lab_pin.sym} 820 -30 0 1 {name=p27 lab=fold_n}
-C {lab_pin.sym} 820 30 0 1 {name=p28 lab=vss}
-C {capa.sym} 940 0 0 0 {name=C3 m=1 value=10f}
-C {lab_pin.sym} 940 -30 0 1 {name=p29 lab=ota_out}
-C {lab_pin.sym} 940 30 0 1 {name=p30 lab=vss}
-C {capa.sym} 1060 0 0 0 {name=C4 m=1 value=20f}
-C {lab_pin.sym} 1060 -30 0 1 {name=p31 lab=vdac}
-C {lab_pin.sym} 1060 30 0 1 {name=p32 lab=vss}
-C {capa.sym} 1180 0 0 0 {name=C5 m=1 value=100f}
-C {lab_pin.sym} 1180 -30 0 1 {name=p33 lab=inp_int}
-C {lab_pin.sym} 1180 30 0 1 {name=p34 lab=vss}
-C {capa.sym} 1300 0 0 0 {name=C6 m=1 value=100f}
-C {lab_pin.sym} 1300 -30 0 1 {name=p35 lab=inn_int}
-C {lab_pin.sym} 1300 30 0 1 {name=p36 lab=vss}
-T {ESTIMATED LOADS} 680 -120 0 0 0.3 0.3 {}
-T {C1 to C4: wiring between the OTA and the DAC, and the vdac run over the units} 680 -80 0 0 0.2 0.2 {}
-T {C5, C6: n-well to substrate of the pair wells, about 800 um2 a side at 0.12 fF/um2, which the FET model leaves out} 680 -60 0 0 0.2 0.2 {}
+T {No estimated loads: the core is simulated extracted, with its wiring and the n-well to substrate capacitance of the pair wells} 680 -120 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p37 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p38 lab=vss}
 C {ipin.sym} -400 -160 0 0 {name=p39 lab=inp_int}
