@@ -52,7 +52,7 @@ $(LAYOUT): $(wildcard layout/*.tcl)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/drosa_core.gds doc/drosa_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/drosa_core.gds doc/drosa_core_layout.png --width 600
 
 # PYTHON FOR THE MEASUREMENTS AND TESTS
 venv: $(VENV)/.installed

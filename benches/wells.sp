@@ -10,9 +10,9 @@ vdd vdd 0 {vdd}
 
 .control
 set num_threads=1
-save v(inp) v(xcore.x1.src) v(inp_int) v(inn_int)
+save v(inp) v(xcore.x1_src) v(inp_int) v(inn_int)
 dc vinp 0.35 0.85 0.005
 set wr_singlescale
-wrdata wells_sweep.txt v(xcore.x1.src) v(inp_int) v(inn_int)
+wrdata wells_sweep.txt v(xcore.x1_src) v(inp_int) v(inn_int)
 .endc
 .end
