@@ -166,3 +166,35 @@ Vectors were empty after a second transient
    Symptom: results of a control loop came out zero. Cause: vectors made after a ``tran``
    belong to its plot and are gone after the next one. Fix: every vector that lives across
    runs is made before the first ``tran``.
+
+Layout
+------
+
+Two generator devices placed edge to edge collided
+   Symptom: Magic reported that subcells can't abut or partially overlap, and met1.2
+   errors along the seam. Cause: each pfet from the kit's generator has its own tap ring
+   at the edge of its FIXED_BBOX, so abutted devices overlap their rings. Fix: the pair
+   and tail devices sit 0.5 um apart with n-well painted across the gap. A 0.6 um gap
+   with no bridge failed nwell.2a.
+
+Tap-ring vias on four sides gave errors at the ring corners
+   Symptom: met1.1, mcon.1 and mcon.2 errors at the corners of a single generated pfet.
+   Cause: with ``viagl``, ``viagr``, ``viagt`` and ``viagb`` all at 100 the generator
+   draws overlapping contact rows at each corner. Fix: ``viagt`` and ``viagb`` only.
+
+make passed on a layout script that had stopped
+   Symptom: a Tcl error ended the core's script and make still reported success. Cause:
+   Magic exits 0 after an error in a batch script. Fix: the Makefile fails when
+   magic.log holds a line starting with ``Error`` or the core's .mag is missing.
+
+The headroom audit found no devices on the extracted core
+   Symptom: the output_headroom row could not be measured once drosa_core was extracted,
+   and the wells deck lost the pair source. Cause: Magic names extracted devices X0,
+   X1 and so on, so probes of XM1 to XM13 found nothing, and the flat netlist spells
+   the source net ``x1_src``. Fix: the audit deck dumps vds and vdsat of every MOSFET and
+   model/op_audit.py matches each to its schematic device by type and nets, and the wells
+   deck probes ``xcore.x1_src``.
+
+Device names in the audit dumps were cut short
+   Symptom: names in ngspice's ``show`` table ended after 20 characters. Cause: the
+   table format. Fix: ``set altshow``, which prints one full name and value a line.
