@@ -222,11 +222,75 @@ feedback gate the NMOS's gate line, a slip in the switch generator's table. The 
 cannot pass the top of the swing, so in the sign-off run the THD read -11.9 dBc at ss_cold
 and also missed at tt, while ff_hot read -65.7 dBc, and the row follower_thd failed.
 
+The drawn core
+~~~~~~~~~~~~~~
+
+layout/drosa_core.tcl places three parts, each drawn by its own script from the kit's
+generators: the trim DAC at the bottom, the pair and tail above it and the folded branches
+on top (doc/drosa_core_layout.png). ``signoff run signoff/drosa_core.toml`` passes DRC in
+both tools and LVS with 551 devices and 18 ports, and gives 56,017 um2 (183.5 by 305.3 um),
+of which the DAC array takes 33,030 um2.
+
+- Pair: four n-wells in A B B A order (A on inp_int, B on inn_int), each with its own tap
+  ring labelled with its net and 1.27 um or more from every other well, with a dummy on vdd
+  at each end of the row. The tail (nf 9) is centred on the row with a dummy finger at each
+  side.
+- Sinks: four rows of L 8 um units in A B B A patterns and a middle row with the odd unit of
+  each side, point-symmetric with A (fold_p) and B (fold_n) exchanged. A vss track runs
+  between fold_p and fold_n in every row.
+- Cascodes and mirror: the NMOS cascodes centred with dummies, the PMOS cascodes in four
+  rows of A B A and B A B with dummies, the mirror as A B B A four times.
+- DAC: one unit cell (its stacked sections and its own steering pair) placed in a loop as
+  13 rows of 5. Every row reads the same as its mirror row backwards, so each bit is centred
+  on the middle unit, and a ring of dummy units surrounds the array.
+
+The schematic's estimated loads are gone, and the extraction (``signoff extract``) gives
+these totals of capacitance to every other net:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25
+
+   * - Net
+     - Schematic estimate, fF
+     - Extracted, fF
+   * - fold_p / fold_n
+     - 15 / 15
+     - 561 / 553
+   * - ota_out
+     - 10
+     - 108
+   * - vdac
+     - 20
+     - 2006
+   * - inp_int / inn_int (wells included)
+     - 100 / 100
+     - 133 / 135
+
+The folded nodes run through the whole DAC array, so they carry 37 times the estimate,
+about 230 fF of it to the rails. The loop at tt reads 1.33 MHz and 67.9 deg extracted
+(``loop``), where the schematic with its estimated loads read 1.39 MHz, and 72.6 to
+74.3 deg over the corners. Every corner and crossing stays above 1 MHz and 60 deg. The design review decks at tt on the extracted core
+(``make design-review``) give a step of 1.007 to 1.041 mV, a range of 31.9 mV, a DAC error
+of 0.0003 step at the first compare, vdac settled 8.87 us after power-up, and a decision
+threshold of 0.324 mV with 5.7 uV from the rst edge.
+
+What the drawing leaves open:
+
+- The MSB lines couple unequally into the folded nodes: code5 and its inverse put 59 fF on
+  fold_p and 57 fF on fold_n, split differently between the two. The lines are static once
+  the code is held, so only the first decisions see the kick.
+- Inside the input part the fold_p strap sits 1.5 um lower than fold_n's (74.6 against
+  74.3 fF of wiring).
+- The pair's end dummies have two fingers against the devices' twenty, and the tail's
+  dummies sit outside its ring rather than abutted.
+
 Crossings
 ~~~~~~~~~
 
-``make crossings``, nominal, after the fixes above. The corners keep their process
-corner's passives unless named. The wells row is read at 70 C at each.
+``make crossings``, nominal, run on the extracted core (drosa_core drawn, capacitance only)
+with the other blocks on the schematic. The corners keep their process corner's passives
+unless named. The wells row is read at 70 C at each.
 
 .. list-table::
    :header-rows: 1
@@ -237,16 +301,16 @@ corner's passives unless named. The wells row is read at 70 C at each.
      - ss, 70 C, 1.32 V
      - ss, 0 C, 1.14 V, RC low
      - ff, 70 C, 1.32 V, RC high
-   * - Residual at code 32, mV
-     - 0.457
-     - 0.202
-     - -0.035
-     - 0.568
+   * - Residual after calibration, mV
+     - 0.460 (code 32)
+     - 0.202 (code 32)
+     - -0.036 (code 32)
+     - -0.553 (code 31)
    * - Follows 0.5 / 0.7 V, mV
-     - 0.58 / 0.31
-     - 0.28 / 0.11
+     - 0.59 / 0.31
+     - 0.28 / 0.10
      - 0.07 / -0.17
-     - 0.66 / 0.46
+     - -0.42 / -0.72
    * - Calibration time, us
      - 33.50
      - 33.50
@@ -256,52 +320,52 @@ corner's passives unless named. The wells row is read at 70 C at each.
      - 50.6
      - 57.1
      - 47.0
-     - 60.1
+     - 61.1
    * - DC gain, dB
-     - 58.25
-     - 62.74
-     - 60.83
-     - 60.22
+     - 58.31
+     - 62.68
+     - 60.76
+     - 60.27
    * - UGF, MHz
-     - 1.143
-     - 1.341
-     - 1.703
-     - 1.114
+     - 1.102
+     - 1.287
+     - 1.620
+     - 1.077
    * - Phase margin, deg
-     - 74.8
-     - 72.9
-     - 70.5
-     - 75.4
-   * - THD, dBc
-     - -62.80
-     - -61.34
-     - -62.34
-     - -62.22
-   * - Well forward bias at 70 C, mV
-     - 42.9
-     - 210.2
-     - 162.1
-     - 95.8
-   * - Headroom margin, mV
+     - 70.4
      - 67.2
-     - 72.1
-     - 69.6
-     - 66.7
+     - 64.8
+     - 71.0
+   * - THD, dBc
+     - -62.70
+     - -61.24
+     - -62.20
+     - -62.12
+   * - Well forward bias at 70 C, mV
+     - 42.4
+     - 210.8
+     - 162.7
+     - 95.3
+   * - Headroom margin, mV
+     - 68.1
+     - 72.5
+     - 69.1
+     - 64.4
    * - Trim step, mV (least to greatest)
      - 1.178 to 1.217
-     - 1.009 to 1.041
-     - 0.949 to 0.982
-     - 1.120 to 1.157
+     - 1.008 to 1.039
+     - 0.948 to 0.981
+     - 1.119 to 1.156
    * - Trim range, mV
      - 37.3
      - 31.9
-     - 30.1
+     - 30.0
      - 35.5
    * - DAC error at the first compare, steps
      - 2e-5
-     - 2e-5
-     - 0.0028
      - 0.0001
+     - 0.027
+     - 0.0004
    * - vdac settled after power-up, us
      - 9.67
      - 9.56
@@ -325,20 +389,27 @@ corner's passives unless named. The wells row is read at 70 C at each.
 
 Every row of the specification is met at every crossing. Against the plan's targets:
 
-- The UGF is 1.11 to 1.34 MHz at three crossings, below the 1.6 MHz target, as at ff_hot.
+- The UGF is 1.08 to 1.29 MHz at three crossings, below the 1.6 MHz target, as at ff_hot.
   The load switch is the cause (see the failure notes).
+- The phase margin is 64.8 deg at ss, 0 C, 1.14 V with the passives low, the least seen.
+  The drawn folded nodes carry about 0.55 pF of wiring each, where the schematic had
+  15 fF, and the schematic read 70.5 deg there.
 - The DC gain is 58.3 dB at ff, 70 C, 1.14 V, below the 60 dB target and above the 55 dB
   row.
 - The greatest step is 1.217 mV at ff, 70 C, 1.14 V, just above the 1.2 mV target.
+- The DAC error at the first compare is 0.027 step at ss, 0 C, 1.14 V, within the 0.1 step
+  budget. It was 0.0028 while each bit had one steering pair. With a pair in every unit the
+  schematic read 0.025 at ss_cold (``dac_settle``), so the drawing adds little.
 - vdac settles 9.67 us after power-up at ff, 70 C, 1.14 V, within the 10 us that en must
   stay low, with 0.33 us to spare.
 - The latch threshold follows the capacitor corner, not the process: negative with the
   capacitors low, positive with them high. The 295 fF MIM on its vref input balances a kick
   that ota_out, which is not a MIM, takes. Divided by the integration gain it is about
   0.04 mV at the input.
-- The calibration lands on code 32 at every crossing, because the nominal offset is below
-  half a step. These runs show the sequence and the switch to follower mode, not a search
-  landing elsewhere.
+- The calibration lands on code 32 at three crossings. At ff, 70 C, 1.32 V with the
+  passives high the offset at code 32 is 0.565 mV, at the half step, and the search takes
+  code 31. These runs show the sequence and the switch to follower mode more than the
+  search itself.
 
 Mismatch on the review decks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -27,7 +27,7 @@ DROSA is a low-voltage buffer macro for the SKY130 sensor-interface chip. Its co
 | Block | Source | Contents |
 |---|---|---|
 | drosa_bias | xschem/drosa_bias.sch | Cascode bias mirrored from the 5 uA bench current, pair gate bias vg with a 20 pF MIM bypass, DAC unit bias |
-| drosa_core | xschem/drosa_core.sch | drosa_ota (bulk-driven pair in four ABBA wells, folded cascode, low-voltage cascode mirror) and drosa_trim_dac (63 units, a fixed unit, a half-step unit) |
+| drosa_core | xschem/drosa_core.sch, layout/drosa_core.tcl | drosa_ota (bulk-driven pair in four ABBA wells, folded cascode, low-voltage cascode mirror) and drosa_trim_dac (63 units, a fixed unit, a half-step unit) |
 | drosa_switches | xschem/drosa_switches.sch | Low-Vt transmission gates for calibration and follower mode, reset switch with dummies |
 | drosa_latch | xschem/drosa_latch.sch | StrongARM with a low-Vt input pair and a NAND SR latch |
 | drosa_analog | spice/drosa_analog.spice | The four blocks wired |
@@ -36,30 +36,35 @@ DROSA is a low-voltage buffer macro for the SKY130 sensor-interface chip. Its co
 
 ## Results
 
-Figures from spec/table.md of the sign-off run `signoff run signoff/drosa.toml` that `.ci/run` made in a clean clone of this revision's design (commit 79ca0ad; later commits change only documents). Every figure is from the schematic (no block is drawn yet), over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 70 C), with seeds 1 to 10 where the row takes mismatch.
+Figures from spec/table.md of the sign-off run `signoff run signoff/drosa.toml` that `.ci/run` made in a clean clone of this revision's design (commit e919245; later commits change only documents). drosa_core is simulated from its extracted layout (capacitance only) in every row, and drosa_bias, drosa_switches and drosa_latch from their schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 70 C), with seeds 1 to 10 where the row takes mismatch. signoff prints "met on the schematic" for these rows because three of the four blocks are schematic; its notes name the blocks that were not extracted.
 
 | Row | Limit | Worst | Where | Range over runs | Status |
 |---|---|---|---|---|---|
-| Residual offset after calibration, 10 seeds | ±2 mV | 0.56 mV | ff_hot seed 1 | -0.50 to 0.56 mV | met, schematic |
-| Whole circuit calibrates and follows, tt, 3 seeds | ±2 mV | -0.46 mV | tt seed 3 | -0.46 to 0.05 mV | met, schematic |
-| Whole circuit calibrates and follows, every corner, 3 seeds | ±2 mV | 0.56 mV | ff_hot seed 1 | -0.46 to 0.56 mV | met, schematic |
-| Out follows inp at 0.5 V after calibration, 3 seeds | ±5 mV | 0.66 mV | ff_hot seed 1 | -0.32 to 0.66 mV | met, schematic |
-| Out follows inp at 0.7 V after calibration, 3 seeds | ±5 mV | -0.63 mV | tt seed 3 | -0.63 to 0.46 mV | met, schematic |
-| Calibration done after enable | 40 us | 33.5 us | ss_cold | 33.5 us | met, schematic |
-| Open-loop DC gain at 0.6 V out | 55 dB | 59.6 dB | ff_hot | 59.6 to 61.6 dB | met, schematic |
-| Unity-gain frequency into 2 pF | 1 MHz | 1.20 MHz | ff_hot | 1.20 to 1.55 MHz | met, schematic |
-| Phase margin into 2 pF | 60 deg | 72.6 deg | ss_cold | 72.6 to 74.3 deg | met, schematic |
-| Follower THD, 0.5 Vpp, 10 kHz | -55 dBc | -60.8 dBc | tt | -62.9 to -60.8 dBc | met, schematic |
-| Power in follower mode, bench current included | 100 uW | 51.1 uW | tt | | met, schematic |
-| Well forward bias, 0.35 to 0.85 V in, 70 C | 300 mV | 205 mV | ss, 1.14 V, 70 C | 48 to 205 mV | met, schematic |
-| Output branch headroom, 1.14 and 1.32 V, 0 and 70 C (project row) | 50 mV | 66.0 mV | ff, 1.32 V, 70 C | 66.0 to 80.4 mV | met, schematic |
-| Input-referred noise, 100 Hz to 100 kHz (stretch) | 60 uVrms | 42.4 uVrms | ff_hot | 33.4 to 42.4 uVrms | met, schematic |
-| PSRR at 1 kHz (stretch) | 50 dB | 53.5 dB | ff_hot | 53.5 to 62.6 dB | met, schematic |
-| Offset before trim, 3 sigma of 10 seeds (reported) | | 14.4 mV | ff_hot | mean ±3 sigma from -13.8 to 15.1 mV | schematic |
+| Residual offset after calibration, 10 seeds | ±2 mV | 0.60 mV | ff_hot seed 2 | -0.58 to 0.60 mV | met, extracted core |
+| Whole circuit calibrates and follows, tt, 3 seeds | ±2 mV | 0.28 mV | tt seed 1 | -0.01 to 0.28 mV | met, extracted core |
+| Whole circuit calibrates and follows, every corner, 3 seeds | ±2 mV | 0.60 mV | ff_hot seed 2 | -0.42 to 0.60 mV | met, extracted core |
+| Out follows inp at 0.5 V after calibration, 3 seeds | ±5 mV | 0.71 mV | ff_hot seed 2 | -0.28 to 0.71 mV | met, extracted core |
+| Out follows inp at 0.7 V after calibration, 3 seeds | ±5 mV | -0.58 mV | ff_hot seed 1 | -0.58 to 0.49 mV | met, extracted core |
+| Calibration done after enable | 40 us | 33.5 us | ss_cold | 33.5 us | met, extracted core |
+| Open-loop DC gain at 0.6 V out | 55 dB | 59.7 dB | ff_hot | 59.7 to 61.6 dB | met, extracted core |
+| Unity-gain frequency into 2 pF | 1 MHz | 1.15 MHz | ff_hot | 1.15 to 1.48 MHz | met, extracted core |
+| Phase margin into 2 pF | 60 deg | 67.2 deg | ss_cold | 67.2 to 69.6 deg | met, extracted core |
+| Follower THD, 0.5 Vpp, 10 kHz | -55 dBc | -60.7 dBc | tt | -62.8 to -60.7 dBc | met, extracted core |
+| Power in follower mode, bench current included | 100 uW | 51.1 uW | tt | | met, extracted core |
+| Well forward bias, 0.35 to 0.85 V in, 70 C | 300 mV | 205 mV | ss_cold | 47 to 205 mV | met, extracted core |
+| Output branch headroom, 1.14 and 1.32 V, 0 and 70 C (project row) | 50 mV | 63.7 mV | ff_hot, 1.32 V, 70 C | 63.7 to 80.7 mV | met, extracted core |
+| Input-referred noise, 100 Hz to 100 kHz (stretch) | 60 uVrms | 42.4 uVrms | ff_hot | 33.4 to 42.4 uVrms | met, extracted core |
+| PSRR at 1 kHz (stretch) | 50 dB | 53.6 dB | ff_hot | 53.6 to 62.6 dB | met, extracted core |
+| Offset before trim, 3 sigma of 10 seeds (reported) | | 6.9 mV | ff_hot | mean ±3 sigma from -6.9 to 6.1 mV | extracted core |
+| Core area (reported) | | 56,017 um2 | bounding box of drosa_core | | extracted |
 
-The crossings of the ranges give a wells figure of 210 mV at ss, 1.32 V, 70 C, above the 205 mV of the sign-off corners, and every row is met there too (`make crossings`, doc/design_review.rst). The second configuration, `signoff run signoff/drosa_core.toml`, met unity_gain_frequency on the schematic at 1.20 to 1.55 MHz in the same run, and stays open until the core is drawn.
+The drawn core has its own configuration, `signoff run signoff/drosa_core.toml`, which ends in SIGNOFF PASS in the same run: DRC clean in Magic and in the kit's KLayout deck, LVS matched (551 devices, 18 ports), unity_gain_frequency 1.15 to 1.48 MHz on the extracted core at tt, ss_cold and ff_hot, and its layout fault caught. The layout is drawn in doc/drosa_core_layout.png: the trim DAC array at the bottom, the pair's four ABBA wells in the middle and the folded branches on top. doc/design_review.rst gives the matching, the extracted loads and what the drawing leaves open, and the crossings on the extracted core, where every row is met too (`make crossings`).
 
-The specification holds the gain, unity-gain frequency, phase margin and noise rows on the extracted core, which is not drawn yet. Those rows, the model's rows and the controller's bench, reset test and flow rows stand open in signoff/pending with their reasons.
+The offset before trim reads 6.9 mV (3 sigma) where the schematic gave 14.4 mV. The loop deck at tt on seeds 1 to 10 gives a spread of ota_out of 1.6 mV (sigma) extracted and 1.9 mV on the schematic, so the two views of the OTA agree. The schematic's calibration deck read 4.3 mV on the same seeds, with one seed at -10.2 mV, and that difference is not explained yet.
+
+CI ran 19 minutes on 8 cores (`.ci/run`, clean clone), of which 16 minutes are the rows of drosa.toml. One calibration at ss_cold takes 3.0 minutes on the extracted core against 0.8 minutes on the schematic.
+
+The model's rows and the controller's bench, reset test and flow rows stand open in signoff/pending with their reasons.
 
 ## Ports
 
@@ -86,11 +91,11 @@ make run     # netlists, the controller model and the whole circuit at tt, print
 make check   # what CI runs: build, pytest, signoff run on each configuration, then the pending list
 ```
 
-`make` builds the xschem netlists under build/xschem and the Verilator model of sar_ctrl for d_cosim under build/cosim. `make check` also makes a Python environment in build/venv from requirements.txt. `.ci/run` installs the system packages and calls `make check`. The design review decks run at tt with `make design-review`.
+`make` builds the xschem netlists under build/xschem, the Verilator model of sar_ctrl for d_cosim under build/cosim, and the core's layout under build/layout (Magic runs layout/drosa_core.tcl, which places the parts drawn by the other scripts in layout/). `make layout-plot` renders doc/drosa_core_layout.png with KLayout's Python module ($PYTHON_EXE). `make check` also makes a Python environment in build/venv from requirements.txt. `.ci/run` installs the system packages and calls `make check`. The design review decks run at tt with `make design-review`.
 
 Two longer runs stay outside CI and are recorded in doc/design_review.rst. `make crossings` runs each block's shortest bench and the calibration, loop, follower and wells decks at the four crossings of the ranges (benches/crossings.toml). `make review-mismatch` runs the latch offset and trim-step decks on seeds 1 to 10 at every corner, and the kit's mult check (benches/review_mismatch.toml).
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with d_cosim, xschem, Verilator and the sky130A kit under $PDK_ROOT. There are two configurations: signoff/drosa.toml holds every row of the specification on the schematic, and signoff/drosa_core.toml will hold the drawn core's unity-gain frequency on its extracted layout. Only a last line of SIGNOFF PASS from `signoff run` on each is signed off. Until then the run ends in SIGNOFF OPEN when every miss stands in signoff/pending, and CI passes on that, while SIGNOFF FAIL or ERROR fails CI.
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with d_cosim, xschem, Verilator, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT. There are two configurations: signoff/drosa.toml holds every row of the specification, with the extracted core and the other blocks on their schematics, and signoff/drosa_core.toml holds the drawn core's DRC, LVS and unity-gain frequency on its extracted layout. Only a last line of SIGNOFF PASS from `signoff run` on each is signed off. Until then the run ends in SIGNOFF OPEN when every miss stands in signoff/pending, and CI passes on that, while SIGNOFF FAIL or ERROR fails CI.
 
 ## Documents
 
