@@ -109,27 +109,24 @@ proc clear {cell} {
 }
 
 # DEVICES
+# The generators need the magicrc's snap setting before every call.
+proc generate {kind w l topc botc} {
+    snap lambda
+    return [magic::gencell_makecell sky130::sky130_fd_pr__$kind \
+        w $w l $l nf 1 guard 0 topc $topc botc $botc]
+}
+
 proc devices {} {
     variable section
     variable switch_n
     variable switch_p
     variable inverter_n
     variable inverter_p
-    snap lambda
-    set section [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
-        w 0.5 l 20 nf 1 guard 0 topc 1 botc 0]
-    snap lambda
-    set switch_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
-        w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1]
-    snap lambda
-    set switch_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
-        w 0.42 l 0.35 nf 1 guard 0 topc 0 botc 1]
-    snap lambda
-    set inverter_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
-        w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0]
-    snap lambda
-    set inverter_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
-        w 1 l 0.35 nf 1 guard 0 topc 0 botc 1]
+    set section [generate pfet_01v8_lvt 0.5 20 1 0]
+    set switch_n [generate nfet_01v8_lvt 0.42 0.15 0 1]
+    set switch_p [generate pfet_01v8_lvt 0.42 0.35 0 1]
+    set inverter_n [generate nfet_01v8_lvt 0.42 0.15 1 0]
+    set inverter_p [generate pfet_01v8_lvt 1 0.35 0 1]
 }
 
 # STACK OF FOUR SECTIONS
