@@ -36,7 +36,7 @@ DROSA is a low-voltage buffer macro for the SKY130 sensor-interface chip. Its co
 
 ## Results
 
-Figures from spec/table.md of the sign-off run `signoff run signoff/drosa.toml` that `.ci/run` made in a clean clone of this revision's design (commit e919245; later commits change only documents). drosa_core is simulated from its extracted layout (capacitance only) in every row, and drosa_bias, drosa_switches and drosa_latch from their schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 70 C), with seeds 1 to 10 where the row takes mismatch. signoff prints "met on the schematic" for these rows because three of the four blocks are schematic; its notes name the blocks that were not extracted.
+Figures from spec/table.md of the sign-off run `signoff run signoff/drosa.toml` that `.ci/run` made in a clean clone of this revision's design (commit e919245; later commits change documents, and the trim DAC script in a way that leaves its extracted netlist identical). drosa_core is simulated from its extracted layout (capacitance only) in every row, and drosa_bias, drosa_switches and drosa_latch from their schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 70 C), with seeds 1 to 10 where the row takes mismatch. signoff prints "met on the schematic" for these rows because three of the four blocks are schematic; its notes name the blocks that were not extracted.
 
 | Row | Limit | Worst | Where | Range over runs | Status |
 |---|---|---|---|---|---|
