@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from model import loopgain
+from measure import loopgain
 
 FREQUENCY = np.logspace(0, 9, 901)
 

@@ -1,6 +1,6 @@
 import pytest
 
-from model import op_audit
+from measure import op_audit
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import thd
+from measure import thd
 
 FREQUENCY = 10e3
 

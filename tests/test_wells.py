@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import wells
+from measure import wells
 
 INPUTS = np.linspace(0.35, 0.85, 51)
 

@@ -14,7 +14,7 @@ set num_threads=1
 
 * DEVICE VOLTAGES AND OUTPUT AT EACH INPUT
 * Magic numbers the extracted devices afresh with every layout edit, so the deck names
-* none of them. It dumps vds and vdsat of every MOSFET and the netlist, and model.op_audit
+* none of them. It dumps vds and vdsat of every MOSFET and the netlist, and measure.op_audit
 * finds the devices of the folded branches and the pair by their nets. altshow prints
 * whole device names, which plain show cuts to 20 characters.
 set altshow

@@ -5,7 +5,7 @@ import re
 import sys
 from typing import NamedTuple
 
-from model.record import RecordError, record_path
+from measure.record import RecordError, record_path
 
 CELL = "drosa_core"
 SCHEMATIC = "build/xschem/drosa_core.spice"

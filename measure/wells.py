@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from model.record import RecordError, load_columns, record_path
+from measure.record import RecordError, load_columns, record_path
 
 
 # RECORD
