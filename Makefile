@@ -11,7 +11,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim layout layout-plot venv run check test signoff design-review \
-        trim-step dac-settle decision-threshold loop-breaks crossings review-mismatch clean
+        trim-step dac-settle decision-threshold loop-breaks crossings review-mismatch \
+        records dac-transfer thd-sweep plots clean
 
 all: netlists cosim layout
 
@@ -97,6 +98,75 @@ crossings: all venv
 review-mismatch: all
 	signoff sim benches/review_mismatch.toml latch_offset trim_step mult_spread \
 	  -j $(JOBS) --out build/signoff/review_mismatch
+
+# RECORDS AND PLOTS, OUTSIDE CI
+# Run folders go under RUNS, and the records and plots read them from there. The trim
+# transfer and the calibration trace are the CI decks with one wrdata added, written here
+# so that they cannot drift from the decks that the rows use.
+RUNS ?= build/signoff
+RECORDS := build/records
+RECORD_SIM := signoff sim benches/records.toml
+RECORD_CORNERS := tt,ss_cold,ff_hot
+# inp_amplitude is the peak, so these are 0.1 to 0.5 Vpp.
+THD_AMPLITUDES := 0.05,0.1,0.15,0.2,0.25
+THD_FREQUENCIES := 1000,2000,5000,10000,20000,50000
+THD_CORNERS := tt,ss_cold
+
+$(RECORDS)/trim_transfer.sp: benches/blocks/trim_step.sp
+	@mkdir -p $(dir $@)
+	sed '/^let offset = /a wrdata trim_transfer.txt offset' $< > $@
+	@grep -q '^wrdata trim_transfer.txt' $@ || { echo "$@: no line 'let offset' in $<" >&2; rm -f $@; exit 1; }
+
+$(RECORDS)/calibration_trace.sp: benches/calibration.sp
+	@mkdir -p $(dir $@)
+	sed -e '/^save v(out)/s/$$/ v(xdut.xanalog.ota_out) v(xdut.cmp) v(xdut.lclk) v(xdut.rst)/' \
+	  -e '/^tran /a set wr_singlescale' \
+	  -e '/^tran /a set wr_vecnames' \
+	  -e '/^tran /a wrdata calibration_trace.txt v(en) v(done) v(xdut.rst) v(xdut.lclk) v(xdut.cmp) v(xdut.xanalog.ota_out) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) v(out) v(inp)' \
+	  $< > $@
+	@grep -q 'save v(out).*xdut.xanalog.ota_out' $@ && grep -q '^wrdata calibration_trace.txt' $@ \
+	  || { echo "$@: no 'save v(out)' or 'tran' line in $<" >&2; rm -f $@; exit 1; }
+
+records: dac-transfer thd-sweep
+
+dac-transfer: all venv $(RECORDS)/trim_transfer.sp
+	$(RECORD_SIM) trim_transfer --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) --out $(RUNS)/dac_transfer
+	python3 -m measure.sweeps dac $(RUNS)/dac_transfer $(RECORDS)
+
+thd-sweep: all venv
+	$(RECORD_SIM) follower_sweep --corner $(THD_CORNERS) --at inp_amplitude=$(THD_AMPLITUDES) \
+	  --at inp_frequency=10000 --samples 0 -j $(JOBS) --out $(RUNS)/thd_amplitude
+	$(RECORD_SIM) follower_sweep --corner $(THD_CORNERS) --at inp_amplitude=0.25 \
+	  --at inp_frequency=$(THD_FREQUENCIES) --samples 0 -j $(JOBS) --out $(RUNS)/thd_frequency
+	python3 -m measure.sweeps thd $(RUNS)/thd_amplitude $(RUNS)/thd_frequency $(RECORDS)
+
+# Each plot reads a run under RUNS, which make runs only when its record is missing, and
+# the model's population and seed files under build/records, which the model writes.
+PLOT_CORNERS := tt,ss_cold,ff_hot
+CALIBRATION_RECORD := $(RUNS)/plot_calibration/spec/calibration_trace/tt/calibration_trace.txt
+SPECTRUM_RECORD := $(RUNS)/plot_follower/spec/follower/tt/follower_out.txt
+LOOP_EXTRACTED := $(RUNS)/plot_loop_extracted/spec/loop/tt/loop_injection.txt
+LOOP_SCHEMATIC := $(RUNS)/plot_loop_schematic/spec/loop/tt/loop_injection.txt
+
+$(CALIBRATION_RECORD): $(RECORDS)/calibration_trace.sp | all venv
+	$(RECORD_SIM) calibration_trace --corner tt --samples 0 --out $(RUNS)/plot_calibration \
+	  || { rm -f $@; exit 1; }
+
+$(SPECTRUM_RECORD): benches/follower.sp | all venv
+	$(RECORD_SIM) follower --corner tt --samples 0 --out $(RUNS)/plot_follower || { rm -f $@; exit 1; }
+
+$(LOOP_EXTRACTED): benches/loop.sp | all venv
+	$(RECORD_SIM) loop --corner tt --samples 0 --out $(RUNS)/plot_loop_extracted || { rm -f $@; exit 1; }
+
+$(LOOP_SCHEMATIC): benches/loop.sp | all venv
+	$(RECORD_SIM) loop --corner tt --samples 0 --schematic --out $(RUNS)/plot_loop_schematic \
+	  || { rm -f $@; exit 1; }
+
+plots: layout-plot venv $(CALIBRATION_RECORD) $(SPECTRUM_RECORD) $(LOOP_EXTRACTED) $(LOOP_SCHEMATIC)
+	python3 -m doc.plots.calibration $(CALIBRATION_RECORD) doc/calibration_trace.png
+	python3 -m doc.plots.loop $(LOOP_SCHEMATIC) $(LOOP_EXTRACTED) doc/loop_gain.png
+	python3 -m doc.plots.spectrum $(SPECTRUM_RECORD) doc/follower_spectrum.png
+	python3 -m doc.plots.histogram $(RECORDS) $(PLOT_CORNERS) doc/residual_histogram.png
 
 # CI
 test: venv

@@ -1,0 +1,101 @@
+import csv
+
+import numpy as np
+import pytest
+
+from measure import sweeps
+
+
+def read_rows(path):
+    with open(path) as stream:
+        return list(csv.DictReader(stream))
+
+
+def transfer_run(out, corner, lsb, bow_lsb):
+    folder = out / "spec" / "trim_transfer" / corner
+    folder.mkdir(parents=True)
+    codes = np.arange(64)
+    offsets = -32 * lsb + lsb * codes + bow_lsb * lsb * np.sin(np.pi * codes / 63)
+    np.savetxt(folder / "trim_transfer.txt", np.column_stack([codes, offsets]))
+    return folder
+
+
+def sweep_run(out, corner, amplitude, frequency, h3_dbc, point=True):
+    folder = out / "spec" / "follower_sweep" / f"{corner}_inp_amplitude_{amplitude}_inp_frequency_{frequency}"
+    folder.mkdir(parents=True)
+    time = np.linspace(0, 100e-6 + 2 / frequency, 20001)
+    phase = 2 * np.pi * frequency * time
+    value = 0.6 + amplitude * (np.sin(phase) + 10 ** (h3_dbc / 20) * np.sin(3 * phase))
+    np.savetxt(folder / "follower_out.txt", np.column_stack([time, value]))
+    if point:
+        (folder / "sweep_point.txt").write_text(f"{amplitude} {frequency}\n")
+    return folder
+
+
+# DAC TRANSFER
+
+def test_dac_table_per_corner(tmp_path):
+    out, records = tmp_path / "runs", tmp_path / "records"
+    transfer_run(out, "tt", 1.0, 0.1)
+    transfer_run(out, "ff_hot", 1.2, -0.4)
+    assert sweeps.main(["dac", str(out), str(records)]) == 0
+    rows = {row["corner"]: row for row in read_rows(records / "dac_linearity.csv")}
+    assert float(rows["tt"]["lsb_mv"]) == pytest.approx(1.0)
+    assert float(rows["ff_hot"]["lsb_mv"]) == pytest.approx(1.2)
+    assert float(rows["tt"]["inl_worst_lsb"]) == pytest.approx(0.1, abs=1e-3)
+    assert float(rows["ff_hot"]["inl_worst_lsb"]) == pytest.approx(-0.4, abs=1e-3)
+    assert rows["tt"]["reversals"] == "0"
+    assert (records / "dac_transfer_ff_hot.csv").is_file()
+
+
+def test_dac_without_runs_fails(tmp_path):
+    assert sweeps.main(["dac", str(tmp_path / "runs"), str(tmp_path / "records")]) == 1
+
+
+def test_dac_with_missing_record_fails(tmp_path):
+    out = tmp_path / "runs"
+    transfer_run(out, "tt", 1.0, 0.1)
+    (out / "spec" / "trim_transfer" / "ss_cold").mkdir()
+    assert sweeps.main(["dac", str(out), str(tmp_path / "records")]) == 1
+
+
+# THD SWEEP
+
+def test_thd_rows_from_two_sweeps(tmp_path):
+    amplitude_out, frequency_out, records = tmp_path / "a", tmp_path / "f", tmp_path / "records"
+    sweep_run(amplitude_out, "tt", 0.05, 10000.0, -70)
+    sweep_run(amplitude_out, "tt", 0.25, 10000.0, -58)
+    sweep_run(frequency_out, "ss_cold", 0.25, 2000.0, -64)
+    assert sweeps.main(["thd", str(amplitude_out), str(frequency_out), str(records)]) == 0
+    rows = read_rows(records / "thd_sweep.csv")
+    assert [(row["corner"], row["amplitude_vpp"], row["frequency_khz"]) for row in rows] == [
+        ("ss_cold", "0.5", "2"), ("tt", "0.1", "10"), ("tt", "0.5", "10")]
+    assert [float(row["thd_dbc"]) for row in rows] == pytest.approx([-64, -70, -58], abs=0.05)
+    assert float(rows[2]["fundamental_mv"]) == pytest.approx(250, rel=1e-3)
+
+
+def test_thd_frequency_taken_from_the_run(tmp_path):
+    out = tmp_path / "runs"
+    sweep_run(out, "tt", 0.25, 1000.0, -61)
+    rows = sweeps.thd_rows([out])
+    assert float(rows[0]["h3_dbc"]) == pytest.approx(-61, abs=0.05)
+
+
+def test_thd_without_point_fails(tmp_path):
+    out = tmp_path / "runs"
+    sweep_run(out, "tt", 0.25, 10000.0, -61, point=False)
+    assert sweeps.main(["thd", str(out), str(tmp_path / "records")]) == 1
+
+
+def test_thd_with_garbled_point_fails(tmp_path):
+    out = tmp_path / "runs"
+    folder = sweep_run(out, "tt", 0.25, 10000.0, -61)
+    (folder / "sweep_point.txt").write_text("0.25\n")
+    assert sweeps.main(["thd", str(out), str(tmp_path / "records")]) == 1
+
+
+def test_unswept_folder_fails(tmp_path):
+    out = tmp_path / "runs"
+    folder = sweep_run(out, "tt", 0.25, 10000.0, -61)
+    folder.rename(folder.parent / "tt")
+    assert sweeps.main(["thd", str(out), str(tmp_path / "records")]) == 1
