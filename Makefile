@@ -141,15 +141,17 @@ thd-sweep: all venv
 	python3 -m measure.sweeps thd $(RUNS)/thd_amplitude $(RUNS)/thd_frequency $(RECORDS)
 
 # Each plot reads a run under RUNS, which make runs only when its record is missing, and
-# the model's population and seed files under build/records, which the model writes.
+# the model's population and seed files under build/records, which the model writes. The
+# calibration trace is plotted at seed 1, so that it holds mismatch, and signoff runs at
+# least two seeds.
 PLOT_CORNERS := tt,ss_cold,ff_hot
-CALIBRATION_RECORD := $(RUNS)/plot_calibration/spec/calibration_trace/tt/calibration_trace.txt
+CALIBRATION_RECORD := $(RUNS)/plot_calibration/spec/calibration_trace/tt_sample_1/calibration_trace.txt
 SPECTRUM_RECORD := $(RUNS)/plot_follower/spec/follower/tt/follower_out.txt
 LOOP_EXTRACTED := $(RUNS)/plot_loop_extracted/spec/loop/tt/loop_injection.txt
 LOOP_SCHEMATIC := $(RUNS)/plot_loop_schematic/spec/loop/tt/loop_injection.txt
 
 $(CALIBRATION_RECORD): $(RECORDS)/calibration_trace.sp | all venv
-	$(RECORD_SIM) calibration_trace --corner tt --samples 0 --out $(RUNS)/plot_calibration \
+	$(RECORD_SIM) calibration_trace --corner tt --samples 2 -j $(JOBS) --out $(RUNS)/plot_calibration \
 	  || { rm -f $@; exit 1; }
 
 $(SPECTRUM_RECORD): benches/follower.sp | all venv
@@ -163,7 +165,7 @@ $(LOOP_SCHEMATIC): benches/loop.sp | all venv
 	  || { rm -f $@; exit 1; }
 
 plots: layout-plot venv $(CALIBRATION_RECORD) $(SPECTRUM_RECORD) $(LOOP_EXTRACTED) $(LOOP_SCHEMATIC)
-	python3 -m doc.plots.calibration $(CALIBRATION_RECORD) doc/calibration_trace.png
+	python3 -m doc.plots.calibration $(CALIBRATION_RECORD) doc/calibration_trace.png --label "tt, seed 1"
 	python3 -m doc.plots.loop $(LOOP_SCHEMATIC) $(LOOP_EXTRACTED) doc/loop_gain.png
 	python3 -m doc.plots.spectrum $(SPECTRUM_RECORD) doc/follower_spectrum.png
 	python3 -m doc.plots.histogram $(RECORDS) $(PLOT_CORNERS) doc/residual_histogram.png
