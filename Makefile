@@ -107,10 +107,11 @@ RUNS ?= build/signoff
 RECORDS := build/records
 RECORD_SIM := signoff sim benches/records.toml
 RECORD_CORNERS := tt,ss_cold,ff_hot
+DAC_SEEDS := 10
 # inp_amplitude is the peak, so these are 0.1 to 0.5 Vpp.
 THD_AMPLITUDES := 0.05,0.1,0.15,0.2,0.25
 THD_FREQUENCIES := 1000,2000,5000,10000,20000,50000
-THD_CORNERS := tt,ss_cold
+THD_CORNERS := tt,ss_cold,ff_hot
 
 $(RECORDS)/trim_transfer.sp: benches/blocks/trim_step.sp
 	@mkdir -p $(dir $@)
@@ -131,7 +132,9 @@ records: dac-transfer thd-sweep
 
 dac-transfer: all venv $(RECORDS)/trim_transfer.sp
 	$(RECORD_SIM) trim_transfer --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) --out $(RUNS)/dac_transfer
-	python3 -m measure.sweeps dac $(RUNS)/dac_transfer $(RECORDS)
+	$(RECORD_SIM) trim_transfer --corner $(RECORD_CORNERS) --samples $(DAC_SEEDS) -j $(JOBS) \
+	  --out $(RUNS)/dac_transfer_seeds
+	python3 -m measure.sweeps dac $(RUNS)/dac_transfer $(RUNS)/dac_transfer_seeds $(RECORDS)
 
 thd-sweep: all venv
 	$(RECORD_SIM) follower_sweep --corner $(THD_CORNERS) --at inp_amplitude=$(THD_AMPLITUDES) \

@@ -18,16 +18,16 @@ def run_folders(out, bench):
 
 
 # DAC TRANSFER
-def dac_rows(out, records):
+def dac_rows(outs, records):
     rows = []
-    for folder in run_folders(out, "trim_transfer"):
+    for folder in [folder for out in outs for folder in run_folders(out, "trim_transfer")]:
         offsets = dac_linearity.read_record(folder / "trim_transfer.txt")
         lsb, steps, dnl, inl = dac_linearity.linearity(offsets)
         dac_linearity.write_table(records / f"dac_transfer_{folder.name}.csv", offsets, dnl, inl)
         dnl_at, dnl_worst = dac_linearity.worst(dnl)
         inl_at, inl_worst = dac_linearity.worst(inl)
         rows.append({
-            "corner": folder.name,
+            "run": folder.name,
             "lsb_mv": f"{lsb:.4f}",
             "code0_mv": f"{offsets[0]:.3f}",
             "code63_mv": f"{offsets[-1]:.3f}",
@@ -38,6 +38,27 @@ def dac_rows(out, records):
             "reversals": str(len(dac_linearity.reversals(steps, lsb))),
         })
     return rows
+
+
+def dac_summary(rows):
+    """Worst DNL and INL, least and greatest LSB and reversals over the runs of each corner."""
+    corners = {}
+    for row in rows:
+        corners.setdefault(row["run"].split("_sample_", 1)[0], []).append(row)
+    summary = []
+    for corner, runs in corners.items():
+        lsb = [float(run["lsb_mv"]) for run in runs]
+        dnl = np.array([float(run["dnl_worst_lsb"]) for run in runs])
+        inl = np.array([float(run["inl_worst_lsb"]) for run in runs])
+        summary.append({
+            "corner": corner,
+            "runs": str(len(runs)),
+            "lsb_mv": f"{min(lsb):.4f} to {max(lsb):.4f}",
+            "dnl_worst_lsb": f"{dac_linearity.worst(dnl)[1]:.4f}",
+            "inl_worst_lsb": f"{dac_linearity.worst(inl)[1]:.4f}",
+            "reversals": str(sum(int(run["reversals"]) for run in runs)),
+        })
+    return summary
 
 
 # THD SWEEP
@@ -100,9 +121,9 @@ def main(argv=None):
     records.mkdir(parents=True, exist_ok=True)
     try:
         if args.kind == "dac":
-            if len(outs) != 1:
-                raise RecordError("the DAC transfer takes one run folder")
-            write_rows(records / "dac_linearity.csv", dac_rows(outs[0], records))
+            rows = dac_rows(outs, records)
+            write_rows(records / "dac_linearity.csv", rows)
+            write_rows(records / "dac_linearity_summary.csv", dac_summary(rows))
         else:
             write_rows(records / "thd_sweep.csv", thd_rows(outs))
     except RecordError as error:

@@ -39,13 +39,41 @@ def test_dac_table_per_corner(tmp_path):
     transfer_run(out, "tt", 1.0, 0.1)
     transfer_run(out, "ff_hot", 1.2, -0.4)
     assert sweeps.main(["dac", str(out), str(records)]) == 0
-    rows = {row["corner"]: row for row in read_rows(records / "dac_linearity.csv")}
+    rows = {row["run"]: row for row in read_rows(records / "dac_linearity.csv")}
     assert float(rows["tt"]["lsb_mv"]) == pytest.approx(1.0)
     assert float(rows["ff_hot"]["lsb_mv"]) == pytest.approx(1.2)
     assert float(rows["tt"]["inl_worst_lsb"]) == pytest.approx(0.1, abs=1e-3)
     assert float(rows["ff_hot"]["inl_worst_lsb"]) == pytest.approx(-0.4, abs=1e-3)
     assert rows["tt"]["reversals"] == "0"
     assert (records / "dac_transfer_ff_hot.csv").is_file()
+
+
+def test_dac_nominal_and_seeded_runs(tmp_path):
+    nominal, seeded, records = tmp_path / "nominal", tmp_path / "seeded", tmp_path / "records"
+    transfer_run(nominal, "tt", 1.0, 0.1)
+    transfer_run(seeded, "tt_sample_1", 1.0, 0.2)
+    transfer_run(seeded, "tt_sample_2", 1.0, -0.3)
+    assert sweeps.main(["dac", str(nominal), str(seeded), str(records)]) == 0
+    rows = read_rows(records / "dac_linearity.csv")
+    assert [row["run"] for row in rows] == ["tt", "tt_sample_1", "tt_sample_2"]
+    assert [float(row["inl_worst_lsb"]) for row in rows] == pytest.approx([0.1, 0.2, -0.3], abs=1e-3)
+    summary = read_rows(records / "dac_linearity_summary.csv")
+    assert [(row["corner"], row["runs"]) for row in summary] == [("tt", "3")]
+    assert float(summary[0]["inl_worst_lsb"]) == pytest.approx(-0.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second, worst", [("0.25", "-0.40", -0.40), ("-0.25", "0.40", 0.40),
+                                                  ("0.40", "-0.25", 0.40), ("-0.40", "0.25", -0.40)])
+def test_dac_summary_keeps_the_worst_either_order(first, second, worst):
+    rows = [{"run": run, "lsb_mv": lsb, "dnl_worst_lsb": value, "inl_worst_lsb": value, "reversals": reversals}
+            for run, lsb, value, reversals in [("ss_cold_sample_1", "0.93", first, "0"),
+                                               ("ss_cold_sample_2", "0.95", second, "1")]]
+    (summary,) = sweeps.dac_summary(rows)
+    assert summary["corner"] == "ss_cold"
+    assert float(summary["dnl_worst_lsb"]) == pytest.approx(worst)
+    assert float(summary["inl_worst_lsb"]) == pytest.approx(worst)
+    assert summary["lsb_mv"] == "0.9300 to 0.9500"
+    assert summary["reversals"] == "1"
 
 
 def test_dac_without_runs_fails(tmp_path):

@@ -1,0 +1,482 @@
+DROSA datasheet
+===============
+
+DROSA is a unity-gain buffer macro for the SKY130 sensor-interface chip. It drives a 2 pF
+filter capacitor from a sensor signal of 0.35 to 0.85 V on a 1.14 to 1.32 V supply, and
+trims its own input offset each time it is enabled, so no production trim is needed.
+
+The core is a folded-cascode OTA whose PMOS input pair is driven on its n-wells. The pair's
+gates sit at a fixed bias (vg, about 0.2 V), and the signal moves the wells, which lets the
+input reach both ends of its range without a rail-to-rail pair. Each side of the pair is
+split into two wells placed A B B A. Every PMOS of the core is the kit's low-Vt device,
+because a standard-Vt stack does not fit in 1.14 V.
+
+A 6-bit binary-weighted current DAC steers its units into the two folded nodes and moves
+the input offset by about 1 mV a code. Code 32 is zero trim. At enable a successive
+approximation controller (sar_ctrl, SystemVerilog on sky130_fd_sc_hd) searches the code
+while a StrongARM latch compares the open-loop output with the 0.6 V reference. Then the
+switch network closes the follower loop, connects the load and raises done.
+
+Block diagram
+-------------
+
+::
+
+                vref (0.6 V)
+      inp ──┐     │
+            ▼     ▼
+      ┌──────────────────┐ inp_int ┌───────────────────┐ ota_out        ┌──────────┐
+      │  drosa_switches  │────────►│    drosa_core     │──────┬────────►│ load TG  │──► out ── 2 pF
+      │ input, feedback, │ inn_int │ bulk-driven OTA   │      │         └──────────┘
+      │ reset, load TGs  │────────►│ + 6-bit trim DAC  │      ▼
+      └──────────────────┘         └───────────────────┘ ┌─────────────┐
+           ▲ cal, rst        vg, vbp.. ▲   ▲ code, half  │ drosa_latch │◄─ vref
+           │                  ┌────────┘   │             │ StrongARM   │◄─ lclk
+           │            ┌────────────┐     │             └─────────────┘
+           │   ibias ──►│ drosa_bias │     │                   │ cmp
+           │            └────────────┘     │                   ▼
+           │                  ▲ en_bias    │     ┌──────────────────────────────┐
+           └──────────────────┴────────────┴─────│ sar_ctrl (SystemVerilog,     │◄─ clk, en, trim_en
+                                                 │ sky130_fd_sc_hd) ──► done    │
+                                                 └──────────────────────────────┘
+
+The follower's feedback is taken at ota_out, ahead of the load switch, so the switch and
+the 2 pF stay out of the loop's DC path. drosa_bias mirrors the bench current only. It has
+no self-biased loop and so needs no start-up circuit.
+
+Operation
+---------
+
+While en is low the OTA's branches are off, the controller is held in reset and the code
+is 32. The bias reference and the DAC bias keep running from the bench current.
+
+When en rises the controller synchronises it over two clocks and waits eight more for the
+bias, the DAC and the OTA to settle. During calibration both inputs of the core are tied
+to vref, the load switch is open and out is held at vref. Each of the six bits then takes
+four clocks:
+
+#. The trial bit is set and ota_out is reset to vref (rst high).
+#. rst opens and the OTA integrates its own offset on ota_out for one clock.
+#. lclk fires the latch, which compares ota_out with vref.
+#. The bit is kept or cleared (cmp high clears it) and ota_out is reset again.
+
+A half-step unit enters a folded node while cal is high and is dumped to vss afterwards,
+so the search decides half a step away from the held code and the residual is centred on
+zero. After the sixth bit cal falls, the follower loop closes and done rises, 34 to 35
+clocks after en. The code is then held until en falls. With trim_en low the code reads 32
+while following, which shows the offset before trim on the same part.
+
+.. image:: calibration_trace.png
+   :alt: ota_out, trim code and control lines during calibration at tt, seed 1
+
+The trace above is the whole circuit at tt on mismatch seed 1, with the extracted core
+and the controller in d_cosim (``make plots``, from the calibration deck with a wrdata
+added). The label over each compare is the latch's decision. The code ends at 33 and the
+residual reads 0.285 mV.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 20 54
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.32 V
+     -
+   * - inp
+     - input
+     - 0.35 to 0.85 V
+     - Buffer input, on the A wells in follower mode
+   * - out
+     - output
+     - 0.35 to 0.85 V
+     - Buffer output into the 2 pF filter capacitor, held at vref during calibration
+   * - vref
+     - input
+     - 0.6 V
+     - Reference, through a 1 kohm source impedance
+   * - ibias
+     - input
+     - 5 uA
+     - Bench current sunk by drosa_bias, from a source of 10 Mohm and 0.5 pF
+   * - clk
+     - input
+     - 1 MHz
+     - Controller clock, running before en rises
+   * - en
+     - input
+     - digital, asynchronous
+     - High: bias on, calibrate, then follow. Low: OTA off, controller reset
+   * - trim_en
+     - input
+     - digital
+     - High: calibrated code. Low: code 32 (zero trim)
+   * - done
+     - output
+     - digital
+     - High once the follower loop is closed
+
+en must stay low for at least 10 us after vdd and ibias are valid, and must never be tied
+to vdd. The controller is reset only by en low, and the DAC bias line needs up to 9.7 us
+after power-up before the search can trust it (``dac_settle`` at ff, 70 C, 1.14 V, the
+slowest crossing, in the design review).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Sign-off corners
+   * - Supply vdd
+     - 1.14 to 1.32 V
+     - 1.2, 1.14 and 1.32 V
+   * - Temperature
+     - 0 to 70 C
+     - 27, 0 and 70 C
+   * - Input and output level
+     - 0.35 to 0.85 V
+     -
+   * - Load on out
+     - 2 pF (kit MIM)
+     -
+   * - Bench current ibias
+     - 5 uA
+     -
+   * - Clock
+     - 1 MHz
+     -
+
+The sign-off corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, resistors and
+capacitors high) and ff_hot (ff, 1.32 V, 70 C, resistors and capacitors low). Seeds 1 to
+10 are the fixed mismatch samples wherever a row takes mismatch.
+
+Results
+-------
+
+Each figure names the run that made it and its view. In every transistor figure below,
+drosa_core is simulated from its extracted layout (capacitance only), while drosa_bias,
+drosa_switches and drosa_latch are schematics with junction areas and estimated wire
+loads. That view is called "extracted core" here.
+
+.. list-table:: Runs
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Run
+     - Command
+     - Revision and view
+   * - CI
+     - ``signoff run signoff/drosa.toml`` by the CI script in a clean clone
+     - commit e919245, extracted core
+   * - CI core
+     - ``signoff run signoff/drosa_core.toml`` in the same CI run
+     - commit e919245, extracted core alone
+   * - crossings
+     - ``make crossings``, nominal
+     - extracted core
+   * - records
+     - ``make records`` and ``make plots``, nominal unless seeds are named
+     - this revision, extracted core
+
+The CI run ended in SIGNOFF OPEN for drosa.toml, with every open row listed as pending,
+and in SIGNOFF PASS for drosa_core.toml.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 34 10 12 16 14 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - View
+     - Run
+   * - Residual offset after calibration, 10 seeds
+     - ±2 mV
+     - 0.60 mV
+     - ff_hot seed 2
+     - extracted core
+     - CI
+   * - Whole circuit calibrates and follows, tt, 3 seeds
+     - ±2 mV
+     - 0.28 mV
+     - tt seed 1
+     - extracted core
+     - CI
+   * - Whole circuit calibrates and follows, every corner, 3 seeds
+     - ±2 mV
+     - 0.60 mV
+     - ff_hot seed 2
+     - extracted core
+     - CI
+   * - Calibration done after enable
+     - 40 us
+     - 33.5 us
+     - every corner
+     - extracted core
+     - CI
+   * - Open-loop DC gain at 0.6 V out
+     - 55 dB
+     - 59.7 dB
+     - ff_hot
+     - extracted core
+     - CI
+   * - Unity-gain frequency into 2 pF
+     - 1 MHz
+     - 1.15 MHz
+     - ff_hot
+     - extracted core
+     - CI, CI core
+   * - Phase margin into 2 pF
+     - 60 deg
+     - 67.2 deg
+     - ss_cold
+     - extracted core
+     - CI
+   * - Follower THD, 0.5 Vpp, 10 kHz
+     - -55 dBc
+     - -60.7 dBc
+     - tt
+     - extracted core
+     - CI
+   * - Power in follower mode, bench current included
+     - 100 uW
+     - 51.1 uW
+     - tt
+     - extracted core
+     - CI
+   * - Input-referred noise, 100 Hz to 100 kHz (stretch)
+     - 60 uVrms
+     - 42.4 uVrms
+     - ff_hot
+     - extracted core
+     - CI
+   * - PSRR at 1 kHz (stretch)
+     - 50 dB
+     - 53.6 dB
+     - ff_hot
+     - extracted core
+     - CI
+   * - Offset before trim, 3 sigma of 10 seeds (reported)
+     -
+     - 6.9 mV
+     - ff_hot
+     - extracted core
+     - CI
+   * - Core area (reported)
+     -
+     - 56,017 um2
+     - drosa_core
+     - layout
+     - CI core
+   * - Trim step, from the model (reported)
+     -
+     - not built yet
+     -
+     - model
+     -
+   * - Trim range, from the model (reported)
+     -
+     - not built yet
+     -
+     - model
+     -
+   * - Offset drift after calibration, from the model (reported)
+     -
+     - not built yet
+     -
+     - model
+     -
+   * - Residual 3 sigma over a large population, from the model (reported)
+     -
+     - not built yet
+     -
+     - model
+     -
+   * - Model against transistors on the same seeds, 5 seeds
+     - 1 LSB
+     - not built yet
+     -
+     - model and extracted core
+     -
+   * - Controller bench, failed checks
+     - 0
+     - not built yet
+     -
+     - RTL
+     -
+   * - Controller bench, cases run
+     - 64
+     - not built yet
+     -
+     - RTL
+     -
+   * - Controller reset test, unknown outputs
+     - 0
+     - not built yet
+     -
+     - RTL
+     -
+   * - Controller routing violations, stock flow
+     - 0
+     - not built yet
+     -
+     - routed
+     -
+   * - Controller setup and hold slack, slow and fast, 5% derate
+     - 0 ns
+     - not built yet
+     -
+     - routed
+     -
+
+The project's own rows, which guard cases that the specification's rows cannot see, are
+met in the same run:
+
+.. list-table:: Project rows
+   :header-rows: 1
+   :widths: 34 10 12 16 14 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - View
+     - Run
+   * - Out follows inp at 0.5 V after calibration, 3 seeds
+     - ±5 mV
+     - 0.71 mV
+     - ff_hot seed 2
+     - extracted core
+     - CI
+   * - Out follows inp at 0.7 V after calibration, 3 seeds
+     - ±5 mV
+     - -0.58 mV
+     - ff_hot seed 1
+     - extracted core
+     - CI
+   * - Well forward bias, 0.35 to 0.85 V in, 70 C
+     - 300 mV
+     - 205 mV
+     - ss_cold
+     - extracted core
+     - CI
+   * - Output branch headroom over vdsat, 1.14 and 1.32 V, 0 and 70 C
+     - 50 mV
+     - 63.7 mV
+     - ff_hot, 1.32 V, 70 C
+     - extracted core
+     - CI
+
+Two figures of the controller have no row and are recorded outside CI. Neither is built
+yet:
+
+- Controller power at 1 MHz, which the 51.1 uW above includes only as its share of the
+  supply current in the calibration deck.
+- The controller's hold margin at 1.14 V, ss, 0 C, from a transistor run of a flop, its
+  clock buffers and the shortest routed path, which the flow needs as clock uncertainty
+  because its Liberty starts at 1.28 V.
+
+At the crossings
+~~~~~~~~~~~~~~~~
+
+``make crossings`` runs the calibration, loop, follower and wells decks once at four
+crossings of the ranges (ff at 70 C and 1.14 V; ss at 70 C and 1.32 V; ss at 0 C and
+1.14 V with the passives low; ff at 70 C and 1.32 V with the passives high). Every row is
+met there. The worst figures over the four are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Worst
+     - Crossing
+   * - Residual after calibration
+     - -0.553 mV
+     - ff, 70 C, 1.32 V, passives high
+   * - DC gain
+     - 58.3 dB
+     - ff, 70 C, 1.14 V
+   * - Unity-gain frequency
+     - 1.077 MHz
+     - ff, 70 C, 1.32 V, passives high
+   * - Phase margin
+     - 64.8 deg
+     - ss, 0 C, 1.14 V, passives low
+   * - THD, 0.5 Vpp, 10 kHz
+     - -61.2 dBc
+     - ss, 70 C, 1.32 V
+   * - Well forward bias at 70 C
+     - 210.8 mV
+     - ss, 70 C, 1.32 V
+   * - Output branch headroom
+     - 64.4 mV
+     - ff, 70 C, 1.32 V, passives high
+
+Loop gain
+---------
+
+.. image:: loop_gain.png
+   :alt: follower loop gain and phase at tt, schematic against extracted core
+
+LOOP_TEXT
+
+Follower spectrum
+-----------------
+
+.. image:: follower_spectrum.png
+   :alt: spectrum of the follower output at 0.5 Vpp and 10 kHz, tt
+
+SPECTRUM_TEXT
+
+Trim DAC transfer
+-----------------
+
+DAC_TEXT
+
+THD against amplitude and frequency
+-----------------------------------
+
+THD_TEXT
+
+Residual offset of the population
+---------------------------------
+
+The yield model is not built yet, so there is no population to plot. Once it writes a
+population and its seeds for each corner, ``make plots`` draws the histogram of the
+predicted residual with the transistor seeds on it (residual_histogram.png). Until then
+that target stops with a message naming the missing file.
+
+Layout
+------
+
+.. image:: drosa_core_layout.png
+   :alt: layout of drosa_core
+
+drosa_core measures 183.5 by 305.3 um (56,017 um2), of which the trim DAC array at the
+bottom takes 33,030 um2. The pair's four A B B A wells sit in the middle and the folded
+branches on top. DRC is clean in Magic and in the kit's KLayout deck, and LVS matches with
+551 devices and 18 ports (CI core).
+
+What is not covered
+-------------------
+
+- The model's rows, the controller's bench, reset test and flow, and the controller's power
+  and hold margin at the rail are not built yet and stand open.
+- ngspice has no periodic noise analysis and its devices are silent in transient. The
+  noise figure is from .noise of the follower, and the calibration runs carry no noise, so
+  decision noise is not in any residual above.
+- The offset before trim reads 6.9 mV (3 sigma) on the extracted core where the schematic
+  gave 14.4 mV on the same seeds. The loop deck gives the same spread on both views, and the
+  difference in the calibration deck is not explained yet.
