@@ -36,7 +36,7 @@ DROSA is a low-voltage buffer macro for the SKY130 sensor-interface chip. Its co
 
 ## Results
 
-Figures from spec/table.md of the sign-off run `signoff run signoff/drosa.toml` that `.ci/run` made in a clean clone of this revision's design (commit e919245; later commits change documents, and the trim DAC script in a way that leaves its extracted netlist identical). drosa_core is simulated from its extracted layout (capacitance only) in every row, and drosa_bias, drosa_switches and drosa_latch from their schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 70 C), with seeds 1 to 10 where the row takes mismatch. signoff prints "met on the schematic" for these rows because three of the four blocks are schematic; its notes name the blocks that were not extracted.
+Figures from spec/table.md of the sign-off run `signoff run signoff/drosa.toml` that `.ci/run` made in a clean clone of this revision's design (commit e919245; later commits change documents, and the trim DAC script in a way that leaves its extracted netlist identical). drosa_core is simulated from its extracted layout (capacitance only) in every row, and drosa_bias, drosa_switches and drosa_latch from their schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 70 C), with seeds 1 to 10 where the row takes mismatch. signoff prints "met on the schematic" for these rows because three of the four blocks are schematic; its notes name the blocks that were not extracted. The [datasheet](doc/datasheet.rst) gives the same figures with their runs and views, together with the records made outside CI (the trim DAC's transfer and THD against amplitude and frequency) and the plots.
 
 | Row | Limit | Worst | Where | Range over runs | Status |
 |---|---|---|---|---|---|
@@ -95,9 +95,12 @@ make check   # what CI runs: build, pytest, signoff run on each configuration, t
 
 Two longer runs stay outside CI and are recorded in doc/design_review.rst. `make crossings` runs each block's shortest bench and the calibration, loop, follower and wells decks at the four crossings of the ranges (benches/crossings.toml). `make review-mismatch` runs the latch offset and trim-step decks on seeds 1 to 10 at every corner, and the kit's mult check (benches/review_mismatch.toml).
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with d_cosim, xschem, Verilator, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT. There are two configurations: signoff/drosa.toml holds every row of the specification, with the extracted core and the other blocks on their schematics, and signoff/drosa_core.toml holds the drawn core's DRC, LVS and unity-gain frequency on its extracted layout. Only a last line of SIGNOFF PASS from `signoff run` on each is signed off. Until then the run ends in SIGNOFF OPEN when every miss stands in signoff/pending, and CI passes on that, while SIGNOFF FAIL or ERROR fails CI.
+Two more are recorded in the datasheet, through benches/records.toml. `make records` runs the trim DAC's 64-code transfer at tt, ss_cold and ff_hot, nominal and on seeds 1 to 10, and the follower's THD over 0.1 to 0.5 Vpp at 10 kHz and over 1 to 50 kHz at 0.5 Vpp at the same corners, and writes their tables to build/records. `make plots` draws the PNGs of the datasheet in doc/ from runs at tt, which it makes where they are missing. Both put their run folders under build/signoff unless RUNS names another folder.
+
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with d_cosim, xschem, Verilator, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT. The Python packages (numpy, scipy, pytest and matplotlib for the plots) are listed in requirements.txt. There are two configurations: signoff/drosa.toml holds every row of the specification, with the extracted core and the other blocks on their schematics, and signoff/drosa_core.toml holds the drawn core's DRC, LVS and unity-gain frequency on its extracted layout. Only a last line of SIGNOFF PASS from `signoff run` on each is signed off. Until then the run ends in SIGNOFF OPEN when every miss stands in signoff/pending, and CI passes on that, while SIGNOFF FAIL or ERROR fails CI.
 
 ## Documents
 
+- doc/datasheet.rst: the macro's operation, ports, conditions and results, with the run and view of each figure.
 - doc/design_review.rst: the findings of the design review with the run that covers each.
 - doc/failures.rst: design failures met so far, with cause and fix.
