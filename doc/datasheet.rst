@@ -448,7 +448,85 @@ DAC_TEXT
 THD against amplitude and frequency
 -----------------------------------
 
-THD_TEXT
+The follower deck of the THD row runs at one point, 0.5 Vpp at 10 kHz. ``make records``
+runs a copy of it whose run length and time step follow the frequency (100 us to settle,
+then two whole periods at 2000 points a period, as the row's deck has at 10 kHz), over
+amplitude at 10 kHz and over frequency at 0.5 Vpp. The input comes through the bench's
+1 kohm around 0.6 V, the view is the extracted core, and every run is nominal. At 0.5 Vpp
+and 10 kHz the sweep gives -60.68, -61.72 and -62.75 dBc at tt, ss_cold and ff_hot, the
+CI run's figures within 0.1 dB.
+
+.. list-table:: THD at 10 kHz against amplitude, dBc (records)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Amplitude
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.1 Vpp
+     - -73.04
+     - -79.61
+     - -76.94
+   * - 0.2 Vpp
+     - -67.30
+     - -71.96
+     - -70.84
+   * - 0.3 Vpp
+     - -64.17
+     - -67.07
+     - -67.22
+   * - 0.4 Vpp
+     - -62.13
+     - -63.93
+     - -64.67
+   * - 0.5 Vpp
+     - -60.68
+     - -61.72
+     - -62.75
+
+.. list-table:: THD at 0.5 Vpp against frequency, dBc (records)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Frequency
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1 kHz
+     - -79.22
+     - -75.93
+     - -78.49
+   * - 2 kHz
+     - -74.26
+     - -73.46
+     - -75.26
+   * - 5 kHz
+     - -66.65
+     - -67.38
+     - -68.56
+   * - 10 kHz
+     - -60.68
+     - -61.72
+     - -62.75
+   * - 20 kHz
+     - -54.68
+     - -55.80
+     - -56.78
+   * - 50 kHz
+     - -46.77
+     - -47.93
+     - -48.90
+
+The second harmonic is the largest at every point. It grows by 5 to 8 dB for each
+doubling of amplitude, and by about 6 dB an octave above 2 kHz. From 5 kHz up the third
+harmonic stays 13 dB or more below it, while at 1 kHz the two come within 5 dB at ff_hot. The specification holds THD only at 10 kHz, where every corner
+has 5.7 dB or more in hand. Held against the same -55 dBc, the follower misses at 20 kHz
+at tt (-54.68 dBc) and at 50 kHz at every corner (-46.77 dBc at tt), while ss_cold and
+ff_hot still pass at 20 kHz. We have not run the sweep on mismatch seeds or at the
+crossings, and we have not separated the causes of the rise with frequency (the loop gain
+falling with frequency, and the nonlinear well capacitance of the input pair driven from
+the 1 kohm source, would both give it).
 
 Residual offset of the population
 ---------------------------------
