@@ -430,7 +430,31 @@ Loop gain
 .. image:: loop_gain.png
    :alt: follower loop gain and phase at tt, schematic against extracted core
 
-LOOP_TEXT
+``make plots`` runs the loop deck of the rows at tt, nominal, once on the extracted core
+and once on the schematic (``--schematic``). The loop is broken at the core output by
+double injection, so the feedback switch, the inn wells, the latch and the 2 pF load all
+stay on the load side.
+
+.. list-table:: Loop at tt (records)
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - View
+     - DC gain
+     - Unity-gain frequency
+     - Phase margin
+   * - Schematic
+     - 61.57 dB
+     - 1.421 MHz
+     - 72.36 deg
+   * - Extracted core
+     - 61.57 dB
+     - 1.332 MHz
+     - 67.87 deg
+
+The drawn folded nodes run through the whole DAC array and carry about 0.55 pF each,
+where the schematic's estimate was 15 fF. This costs 6% of the unity-gain frequency and
+4.5 deg of margin at tt, and leaves the DC gain unchanged.
 
 Follower spectrum
 -----------------
@@ -438,7 +462,10 @@ Follower spectrum
 .. image:: follower_spectrum.png
    :alt: spectrum of the follower output at 0.5 Vpp and 10 kHz, tt
 
-SPECTRUM_TEXT
+The spectrum comes from the THD row's own deck at tt, nominal, on the extracted core
+(``make plots``). The coherent FFT over the last two periods gives -60.72 dBc of second
+and -88.11 dBc of third harmonic, for -60.68 dBc of THD, as in the CI run. The bins
+between the harmonics show the floor of the record, near -135 dBc.
 
 Trim DAC transfer
 -----------------

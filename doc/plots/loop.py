@@ -32,11 +32,12 @@ def main(argv=None):
     for (name, frequency, gain, (dc_gain, ugf, margin)), style in zip(views, ["--", "-"]):
         label = f"{name}: {dc_gain:.1f} dB, {ugf / 1e6:.2f} MHz, {margin:.1f} deg"
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), style, label=label)
-        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))) - 180, style)
+        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), style)
     magnitude.axhline(0, color="k", linewidth=0.6)
     phase.axhline(-180, color="k", linewidth=0.6)
     magnitude.set_ylabel("loop gain (dB)")
-    phase.set_ylabel("phase - 180 (deg)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_ylim(-360, 10)
     phase.set_xlabel("frequency (Hz)")
     magnitude.set_ylim(-60, 80)
     phase.set_xlim(10, 1e8)
