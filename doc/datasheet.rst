@@ -62,8 +62,8 @@ four clocks:
 
 A half-step unit enters a folded node while cal is high and is dumped to vss afterwards,
 so the search decides half a step away from the held code and the residual is centred on
-zero. After the sixth bit cal falls, the follower loop closes and done rises, 34 to 35
-clocks after en. The code is then held until en falls. With trim_en low the code reads 32
+zero. After the sixth bit cal falls, the follower loop closes and done rises, 33.5 us
+after en at 1 MHz in every run at every corner. The code is then held until en falls. With trim_en low the code reads 32
 while following, which shows the offset before trim on the same part.
 
 .. image:: calibration_trace.png
@@ -71,8 +71,9 @@ while following, which shows the offset before trim on the same part.
 
 The trace above is the whole circuit at tt on mismatch seed 1, with the extracted core
 and the controller in d_cosim (``make plots``, from the calibration deck with a wrdata
-added). The label over each compare is the latch's decision. The code ends at 33 and the
-residual reads 0.285 mV.
+added). The label over each compare is the latch's decision, read when lclk falls. On
+this seed the offset before trim is -0.770 mV, the search ends at code 33, done rises
+33.5 us after en and the residual reads 0.285 mV, as in the CI run's figure for tt seed 1.
 
 Ports
 -----
@@ -123,9 +124,9 @@ Ports
      - High once the follower loop is closed
 
 en must stay low for at least 10 us after vdd and ibias are valid, and must never be tied
-to vdd. The controller is reset only by en low, and the DAC bias line needs up to 9.7 us
+to vdd. The controller is reset only by en low, and the DAC bias line needs up to 9.67 us
 after power-up before the search can trust it (``dac_settle`` at ff, 70 C, 1.14 V, the
-slowest crossing, in the design review).
+slowest of the crossings, extracted core, ``make crossings``).
 
 Operating conditions
 --------------------
@@ -157,8 +158,8 @@ Operating conditions
      -
 
 The sign-off corners are tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C, resistors and
-capacitors high) and ff_hot (ff, 1.32 V, 70 C, resistors and capacitors low). Seeds 1 to
-10 are the fixed mismatch samples wherever a row takes mismatch.
+capacitors high) and ff_hot (ff, 1.32 V, 70 C, resistors and capacitors low). A row that
+takes mismatch runs the fixed seeds 1 to 3 or 1 to 10, as the row names.
 
 Results
 -------
@@ -186,10 +187,10 @@ loads. That view is called "extracted core" here.
      - extracted core
    * - records
      - ``make records`` and ``make plots``, nominal unless seeds are named
-     - this revision, extracted core
+     - this revision, extracted core unless the schematic is named
 
-The CI run ended in SIGNOFF OPEN for drosa.toml, with every open row listed as pending,
-and in SIGNOFF PASS for drosa_core.toml.
+drosa_core.toml ended in SIGNOFF PASS in the CI run. The rows below that are not built
+yet stand in signoff/pending, so drosa.toml is not signed off.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -253,6 +254,12 @@ and in SIGNOFF PASS for drosa_core.toml.
      - 100 uW
      - 51.1 uW
      - tt
+     - extracted core
+     - CI
+   * - Well forward bias, 0.35 to 0.85 V in, 70 C
+     - 300 mV
+     - 205 mV
+     - ss_cold
      - extracted core
      - CI
    * - Input-referred noise, 100 Hz to 100 kHz (stretch)
@@ -333,7 +340,7 @@ and in SIGNOFF PASS for drosa_core.toml.
      -
      - routed
      -
-   * - Controller setup and hold slack, slow and fast, 5% derate
+   * - Controller setup and hold slack, slow and fast, 5% derate (four rows)
      - 0 ns
      - not built yet
      -
@@ -365,12 +372,6 @@ met in the same run:
      - ff_hot seed 1
      - extracted core
      - CI
-   * - Well forward bias, 0.35 to 0.85 V in, 70 C
-     - 300 mV
-     - 205 mV
-     - ss_cold
-     - extracted core
-     - CI
    * - Output branch headroom over vdsat, 1.14 and 1.32 V, 0 and 70 C
      - 50 mV
      - 63.7 mV
@@ -381,8 +382,9 @@ met in the same run:
 Two figures of the controller have no row and are recorded outside CI. Neither is built
 yet:
 
-- Controller power at 1 MHz, which the 51.1 uW above includes only as its share of the
-  supply current in the calibration deck.
+- Controller power at 1 MHz. The 51.1 uW above includes the kit buffers and drivers
+  around the controller, but not the controller itself, which runs in d_cosim and draws
+  no current.
 - The controller's hold margin at 1.14 V, ss, 0 C, from a transistor run of a flop, its
   clock buffers and the shortest routed path, which the flow needs as clock uncertainty
   because its Liberty starts at 1.28 V.
