@@ -472,7 +472,72 @@ between the harmonics show the floor of the record, near -135 dBc.
 Trim DAC transfer
 -----------------
 
-DAC_TEXT
+``make records`` runs the trim-step deck of the design review, with a wrdata added, over
+all 64 codes in unity gain at tt, ss_cold and ff_hot, nominal and on seeds 1 to 10. The
+view is the extracted core with drosa_bias on its schematic. measure/dac_linearity.py
+takes the offset referred to the input at each code and reads the LSB from the line
+through codes 0 and 63. DNL and INL are given in that LSB, and a reversal is a step that
+runs against the direction of the whole transfer.
+
+.. list-table:: Trim transfer, nominal (records)
+   :header-rows: 1
+   :widths: 16 14 20 16 18 16
+
+   * - Corner
+     - LSB
+     - Code 0 and 63
+     - Least and greatest step
+     - Worst DNL
+     - Worst INL
+   * - tt
+     - 1.020 mV
+     - -32.24 and 32.04 mV
+     - 1.007 and 1.041 mV
+     - 0.020 LSB (62 to 63)
+     - -0.268 LSB (code 35)
+   * - ss_cold
+     - 0.938 mV
+     - -29.79 and 29.30 mV
+     - 0.925 and 0.958 mV
+     - 0.021 LSB (62 to 63)
+     - -0.283 LSB (code 35)
+   * - ff_hot
+     - 1.161 mV
+     - -36.23 and 36.89 mV
+     - 1.146 and 1.183 mV
+     - 0.019 LSB (62 to 63)
+     - -0.257 LSB (code 35)
+
+.. list-table:: Trim transfer, seeds 1 to 10 (records)
+   :header-rows: 1
+   :widths: 16 24 30 30
+
+   * - Corner
+     - LSB over seeds
+     - Worst DNL
+     - Worst INL
+   * - tt
+     - 0.942 to 1.112 mV
+     - 0.128 LSB (seed 9, 31 to 32)
+     - -0.318 LSB (seed 9, code 31)
+   * - ss_cold
+     - 0.855 to 1.037 mV
+     - 0.146 LSB (seed 9, 31 to 32)
+     - -0.340 LSB (seed 9, code 31)
+   * - ff_hot
+     - 1.082 to 1.284 mV
+     - 0.110 LSB (seed 9, 31 to 32)
+     - -0.299 LSB (seed 9, code 31)
+
+- The transfer is monotonic in all 33 runs, with no reversal.
+- Without mismatch the steps grow steadily with the code, by 3.2 to 3.6% from the first to
+  the last, which bows the transfer to -0.26 to -0.28 LSB of INL near mid-scale. The
+  search settles on the nearest code, so the residual sees the local step and not the INL.
+- With mismatch the worst DNL sits on a binary carry (15 to 16, 31 to 32, 47 to 48, 55 to
+  56 or 61 to 62) on most seeds. The greatest is 0.146 LSB at ss_cold, 0.134 mV, within
+  the 0.3 mV that the residual budget allows for DNL. ``make review-mismatch`` read
+  0.132 mV there on the same seeds.
+- The half step at code 32 is -0.510, -0.468 and -0.580 mV at tt, ss_cold and ff_hot.
 
 THD against amplitude and frequency
 -----------------------------------
