@@ -454,9 +454,10 @@ stay on the load side.
      - 1.332 MHz
      - 67.87 deg
 
-The drawn folded nodes run through the whole DAC array and carry about 0.55 pF each,
-where the schematic's estimate was 15 fF. This costs 6% of the unity-gain frequency and
-4.5 deg of margin at tt, and leaves the DC gain unchanged.
+The extraction adds capacitance on every net of the core, most of it on the folded nodes,
+which run through the whole DAC array and carry about 0.55 pF each where the schematic
+estimated 15 fF. Together this costs 6% of the unity-gain frequency and 4.5 deg of margin
+at tt, and leaves the DC gain unchanged.
 
 Follower spectrum
 -----------------
@@ -533,8 +534,8 @@ runs against the direction of the whole transfer.
 - Without mismatch the steps grow steadily with the code, by 3.2 to 3.6% from the first to
   the last, which bows the transfer to -0.26 to -0.28 LSB of INL near mid-scale. The
   search settles on the nearest code, so the residual sees the local step and not the INL.
-- With mismatch the worst DNL sits on a binary carry (15 to 16, 31 to 32, 47 to 48, 55 to
-  56 or 61 to 62) on most seeds. The greatest is 0.146 LSB at ss_cold, 0.134 mV, within
+- With mismatch the worst DNL sits on a major carry (15 to 16, 31 to 32, 47 to 48 or 55 to
+  56) on 7 of the 10 seeds. The greatest is 0.146 LSB at ss_cold, 0.134 mV, within
   the 0.3 mV that the residual budget allows for DNL. ``make review-mismatch`` read
   0.132 mV there on the same seeds.
 - The half step at code 32 is -0.510, -0.468 and -0.580 mV at tt, ss_cold and ff_hot.
@@ -612,15 +613,18 @@ CI run's figures within 0.1 dB.
      - -47.93
      - -48.90
 
-The second harmonic is the largest at every point. It grows by 5 to 8 dB for each
-doubling of amplitude, and by about 6 dB an octave above 2 kHz. From 5 kHz up the third
-harmonic stays 13 dB or more below it, while at 1 kHz the two come within 5 dB at ff_hot. The specification holds THD only at 10 kHz, where every corner
-has 5.7 dB or more in hand. Held against the same -55 dBc, the follower misses at 20 kHz
-at tt (-54.68 dBc) and at 50 kHz at every corner (-46.77 dBc at tt), while ss_cold and
-ff_hot still pass at 20 kHz. We have not run the sweep on mismatch seeds or at the
-crossings, and we have not separated the causes of the rise with frequency (the loop gain
-falling with frequency, and the nonlinear well capacitance of the input pair driven from
-the 1 kohm source, would both give it).
+- The second harmonic is the largest at every point. It grows by 5 to 8 dB for each
+  doubling of amplitude, and by about 6 dB an octave above 2 kHz.
+- From 5 kHz up the third harmonic stays 13 dB or more below the second. At 1 kHz the two
+  come within 5 dB at ff_hot.
+- The specification holds THD at 10 kHz only, where every corner keeps 5.7 dB or more in
+  hand. Held against the same -55 dBc, the follower misses at 20 kHz at tt (-54.68 dBc)
+  and at 50 kHz at every corner (-46.77 dBc at tt), while ss_cold and ff_hot still pass at
+  20 kHz.
+- We have not run the sweep on mismatch seeds or at the crossings. Nor have we separated
+  the causes of the rise with frequency. The loop gain falling with frequency would give
+  it, and so would the nonlinear well capacitance of the input pair driven from the 1 kohm
+  source.
 
 Residual offset of the population
 ---------------------------------
@@ -650,5 +654,8 @@ What is not covered
   noise figure is from .noise of the follower, and the calibration runs carry no noise, so
   decision noise is not in any residual above.
 - The offset before trim reads 6.9 mV (3 sigma) on the extracted core where the schematic
-  gave 14.4 mV on the same seeds. The loop deck gives the same spread on both views, and the
+  gave 14.4 mV. The loop deck at tt on seeds 1 to 10 gives nearly the same spread of
+  ota_out on both views (1.6 mV sigma extracted, 1.9 mV on the schematic), so the
   difference in the calibration deck is not explained yet.
+- The THD sweep is nominal and stops at the three sign-off corners. THD above 10 kHz
+  misses -55 dBc, as listed above.
