@@ -187,7 +187,8 @@ loads. That view is called "extracted core" here.
      - extracted core
    * - records
      - ``make records`` and ``make plots``, nominal unless seeds are named
-     - this revision, extracted core unless the schematic is named
+     - this revision, whose circuit is that of commit e919245, extracted core unless the
+       schematic is named
 
 drosa_core.toml ended in SIGNOFF PASS in the CI run. The rows below that are not built
 yet stand in signoff/pending, so drosa.toml is not signed off.

@@ -95,7 +95,7 @@ make check   # what CI runs: build, pytest, signoff run on each configuration, t
 
 Two longer runs stay outside CI and are recorded in doc/design_review.rst. `make crossings` runs each block's shortest bench and the calibration, loop, follower and wells decks at the four crossings of the ranges (benches/crossings.toml). `make review-mismatch` runs the latch offset and trim-step decks on seeds 1 to 10 at every corner, and the kit's mult check (benches/review_mismatch.toml).
 
-Two more are recorded in the datasheet, through benches/records.toml. `make records` runs the trim DAC's 64-code transfer at tt, ss_cold and ff_hot, nominal and on seeds 1 to 10, and the follower's THD over 0.1 to 0.5 Vpp at 10 kHz and over 1 to 50 kHz at 0.5 Vpp at the same corners, and writes their tables to build/records. `make plots` draws the PNGs of the datasheet in doc/ from runs at tt, which it makes where they are missing. Both put their run folders under build/signoff unless RUNS names another folder.
+Two more are recorded in the datasheet, through benches/records.toml. `make records` runs the trim DAC's 64-code transfer at tt, ss_cold and ff_hot, nominal and on seeds 1 to 10, and the follower's THD over 0.1 to 0.5 Vpp at 10 kHz and over 1 to 50 kHz at 0.5 Vpp at the same corners, and writes their tables to build/records. `make plots` draws the PNGs of the datasheet in doc/ from runs at tt, which it makes where they are missing. Both put their run folders under build/signoff unless RUNS names another folder. With the default two jobs, `make records` took 42 minutes (13 for the DAC, 28 for THD) and `make plots` about 5 minutes from no runs.
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with d_cosim, xschem, Verilator, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT. The Python packages (numpy, scipy, pytest and matplotlib for the plots) are listed in requirements.txt. There are two configurations: signoff/drosa.toml holds every row of the specification, with the extracted core and the other blocks on their schematics, and signoff/drosa_core.toml holds the drawn core's DRC, LVS and unity-gain frequency on its extracted layout. Only a last line of SIGNOFF PASS from `signoff run` on each is signed off. Until then the run ends in SIGNOFF OPEN when every miss stands in signoff/pending, and CI passes on that, while SIGNOFF FAIL or ERROR fails CI.
 
