@@ -101,8 +101,9 @@ review-mismatch: all
 
 # RECORDS AND PLOTS, OUTSIDE CI
 # Run folders go under RUNS, and the records and plots read them from there. The trim
-# transfer and the calibration trace are the CI decks with one wrdata added, written here
-# so that they cannot drift from the decks that the rows use.
+# transfer and the calibration trace are the review's trim-step deck and the calibration
+# deck of the rows with one wrdata added. They are written here so that they cannot drift
+# from the decks that they copy.
 RUNS ?= build/signoff
 RECORDS := build/records
 RECORD_SIM := signoff sim benches/records.toml

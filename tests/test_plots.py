@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from doc.plots import histogram, loop, spectrum
+from doc.plots import calibration, histogram, loop, spectrum
 from test_loopgain import FREQUENCY, injections, write as write_loop
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -103,3 +103,55 @@ def test_spectrum_of_a_short_record_fails(tmp_path):
     record = tmp_path / "follower_out.txt"
     np.savetxt(record, np.column_stack([time[:1000], value[:1000]]))
     assert spectrum.main([str(record), str(tmp_path / "spectrum.png")]) == 1
+
+
+# CALIBRATION TRACE
+
+def trace(tmp_path, names=None, rows=400):
+    """A made-up trace: code 37 held from 20 us, lclk pulses at 10 and 30 us, cmp high after 25 us."""
+    names = names or ["time", *calibration.NAMES, "v(out)", "v(inp)"]
+    time = np.linspace(0, 40e-6, rows)
+    columns = {name: np.zeros(rows) for name in names}
+    columns["time"] = time
+    for bit in (0, 2, 5):
+        columns[f"v(xdut.code{bit})"] = np.where(time >= 20e-6, 1.2, 0.0)
+    columns["v(xdut.lclk)"] = np.where((np.abs(time - 10e-6) < 0.5e-6) | (np.abs(time - 30e-6) < 0.5e-6), 1.2, 0)
+    columns["v(xdut.cmp)"] = np.where(time >= 25e-6, 1.2, 0.0)
+    columns["v(xdut.xanalog.ota_out)"] = np.full(rows, 0.6)
+    path = tmp_path / "calibration_trace.txt"
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, np.column_stack([columns[name] for name in names]))
+    return path
+
+
+def test_calibration_code_and_decisions(tmp_path):
+    data = calibration.read_trace(trace(tmp_path))
+    code = calibration.code_of(data, 0.6)
+    assert code[0] == 0 and code[-1] == 37
+    moments, high = calibration.decisions(data, 0.6)
+    assert moments * 1e6 == pytest.approx([10.5, 30.5], abs=0.15)
+    assert high.tolist() == [False, True]
+
+
+def test_calibration_plot(tmp_path):
+    png = tmp_path / "calibration.png"
+    assert calibration.main([str(trace(tmp_path)), str(png)]) == 0
+    assert_small_png(png)
+
+
+def test_calibration_trace_without_a_line_fails(tmp_path):
+    names = ["time", *[name for name in calibration.NAMES if name != "v(xdut.cmp)"]]
+    assert calibration.main([str(trace(tmp_path, names)), str(tmp_path / "calibration.png")]) == 1
+
+
+def test_calibration_trace_with_a_garbled_row_fails(tmp_path):
+    path = trace(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace(" ", " x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert calibration.main([str(path), str(tmp_path / "calibration.png")]) == 1
+
+
+def test_missing_calibration_trace_fails(tmp_path):
+    assert calibration.main([str(tmp_path / "none.txt"), str(tmp_path / "calibration.png")]) == 1
