@@ -393,10 +393,16 @@ yet:
 At the crossings
 ~~~~~~~~~~~~~~~~
 
-``make crossings`` runs the calibration, loop, follower and wells decks once at four
-crossings of the ranges (ff at 70 C and 1.14 V; ss at 70 C and 1.32 V; ss at 0 C and
-1.14 V with the passives low; ff at 70 C and 1.32 V with the passives high). Every row is
-met there. The worst figures over the four are:
+``make crossings`` runs each block's shortest bench and the calibration, loop, follower and
+wells decks once, nominal, at four crossings of the ranges:
+
+- ff at 70 C and 1.14 V,
+- ss at 70 C and 1.32 V,
+- ss at 0 C and 1.14 V with the resistors and capacitors low,
+- ff at 70 C and 1.32 V with the resistors and capacitors high.
+
+Every row is met there. The worst figures over the four, on the extracted core as the
+design review records them (section Crossings), are:
 
 .. list-table::
    :header-rows: 1
