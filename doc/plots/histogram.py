@@ -58,10 +58,12 @@ def main(argv=None):
     edges = np.linspace(-2.5, 2.5, 101)
     for axis, corner, (population, seeds) in zip(axes, corners, data):
         sigma = np.std(population, ddof=1)
+
+        # Parts and seeds beyond the axis are drawn in the end bins, so that a tail stays visible.
         axis.hist(np.clip(population, edges[0], edges[-1]), bins=edges, density=True, color="0.6",
                   label=f"model, {len(population)} parts, 3 sigma {3 * sigma:.2f} mV")
         top = axis.get_ylim()[1]
-        axis.vlines(seeds[:, 1], 0, 0.35 * top, color="C3", linewidth=1.2,
+        axis.vlines(np.clip(seeds[:, 1], edges[0], edges[-1]), 0, 0.35 * top, color="C3", linewidth=1.2,
                     label=f"transistors, {len(seeds)} seeds")
         for limit in (-LIMIT_MV, LIMIT_MV):
             axis.axvline(limit, color="k", linestyle="--", linewidth=0.8)
