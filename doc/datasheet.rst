@@ -390,6 +390,39 @@ yet:
   clock buffers and the shortest routed path, which the flow needs as clock uncertainty
   because its Liberty starts at 1.28 V.
 
+Block figures
+~~~~~~~~~~~~~
+
+The design review's decks give these figures of the blocks, which the rows do not hold
+directly. The first four come from ``make design-review`` at tt on the extracted core, and
+the latch's from ``make review-mismatch`` on its schematic, seeds 1 to 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 24 32
+
+   * - Figure
+     - Value
+     - Run and view
+   * - Trim step, least to greatest over the 63 transitions
+     - 1.007 to 1.041 mV
+     - design-review, tt, extracted core
+   * - Trim range from code 32 to the nearer end
+     - 31.9 mV
+     - design-review, tt, extracted core
+   * - DAC error at the first trim-dependent compare
+     - 0.0003 step
+     - design-review, tt, extracted core
+   * - Decision threshold, and its shift by the rst edge
+     - 0.324 mV, 5.7 uV
+     - design-review, tt, extracted core
+   * - Latch offset, 3 sigma over each corner
+     - 11.2 to 11.8 mV
+     - review-mismatch, schematic
+   * - Latch offset, worst mean plus 3 sigma
+     - 14.4 mV (ss_cold)
+     - review-mismatch, schematic
+
 At the crossings
 ~~~~~~~~~~~~~~~~
 
@@ -543,8 +576,9 @@ runs against the direction of the whole transfer.
   search settles on the nearest code, so the residual sees the local step and not the INL.
 - With mismatch the worst DNL sits on a major carry (15 to 16, 31 to 32, 47 to 48 or 55 to
   56) on 7 of the 10 seeds. The greatest is 0.146 LSB at ss_cold, 0.134 mV, within
-  the 0.3 mV that the residual budget allows for DNL. ``make review-mismatch`` read
-  0.132 mV there on the same seeds.
+  the 0.3 mV that the residual budget allows for DNL. ``make review-mismatch``, as the
+  design review records it, read up to 0.132 mV there. Its seeds do not draw the same
+  values as these runs, so the two agree only in spread.
 - The half step at code 32 is -0.510, -0.468 and -0.580 mV at tt, ss_cold and ff_hot.
 
 THD against amplitude and frequency
