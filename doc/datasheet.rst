@@ -485,7 +485,7 @@ stay on the load side.
      - DC gain
      - Unity-gain frequency
      - Phase margin
-   * - Schematic
+   * - Schematic, core without wire loads
      - 61.57 dB
      - 1.421 MHz
      - 72.36 deg
@@ -495,9 +495,11 @@ stay on the load side.
      - 67.87 deg
 
 The extraction adds capacitance on every net of the core, most of it on the folded nodes,
-which run through the whole DAC array and carry about 0.55 pF each where the schematic
-estimated 15 fF. Together this costs 6% of the unity-gain frequency and 4.5 deg of margin
-at tt, and leaves the DC gain unchanged.
+which run through the whole DAC array and carry about 0.55 pF each. The core's schematic
+no longer carries estimated wire loads (they were 15 fF on each folded node, and were
+removed once the core was drawn), so the schematic curve is the core without wiring.
+The wiring costs 6% of the unity-gain frequency and 4.5 deg of margin at tt, and leaves
+the DC gain unchanged.
 
 Follower spectrum
 -----------------
