@@ -6,14 +6,16 @@ CELLS := drosa_bias drosa_core drosa_switches drosa_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/sar_ctrl.so
 LAYOUT := build/layout/drosa_core.mag
+SAR_BENCH := build/sar_bench/Vsar_bench
 CONFIG := signoff/drosa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim layout layout-plot venv run check test signoff design-review \
-        trim-step dac-settle decision-threshold loop-breaks crossings review-mismatch clean
+        trim-step dac-settle decision-threshold loop-breaks crossings review-mismatch clean \
+        sar-bench sar-reset sar-flow hold controller-power
 
-all: netlists cosim layout
+all: netlists cosim layout sar-bench
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -34,6 +36,21 @@ $(COSIM): rtl/sar_ctrl.sv cosim/sar_ctrl_cosim.sv
 	  ../../cosim/sar_ctrl_cosim.sv ../../rtl/sar_ctrl.sv > vlnggen.log 2>&1 \
 	  || { tail -30 vlnggen.log >&2; exit 1; }
 	mv build/cosim/.so $@
+
+# CONTROLLER BENCH, RESET TEST AND FLOW
+sar-bench: $(SAR_BENCH)
+
+$(SAR_BENCH): tb/sar_bench.sv rtl/sar_ctrl.sv
+	@rm -rf build/sar_bench && mkdir -p build/sar_bench
+	verilator --binary --timing --sched-zero-delay -Wall -Wno-PROCASSINIT -j 2 \
+	  --top-module sar_bench -Mdir build/sar_bench tb/sar_bench.sv rtl/sar_ctrl.sv \
+	  > build/sar_bench.log 2>&1 || { tail -30 build/sar_bench.log >&2; exit 1; }
+
+sar-reset:
+	$(SIM) sar_reset --corner tt --out build/signoff/sar_reset
+
+sar-flow:
+	$(SIM) sar_flow --corner tt --out build/signoff/sar_flow
 
 # LAYOUT OF THE CORE
 # Magic runs in build/layout, so the device cells land beside the core. A Tcl error ends
