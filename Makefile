@@ -52,6 +52,29 @@ sar-reset:
 sar-flow:
 	$(SIM) sar_flow --corner tt --out build/signoff/sar_flow
 
+# ROUTED CONTROLLER ON TRANSISTORS, OUTSIDE CI
+# The flow runs once into build/flow, and its routed cells and wire capacitance become
+# a SPICE subcircuit of kit cells for the hold and power decks of flow/routed.toml.
+export FLOW_HOME ?= /opt/orfs/flow
+FLOW_RESULTS := build/flow/orfs/results/sky130hd/sar_ctrl/base
+ROUTED := build/flow/sar_ctrl_routed.spice
+
+$(FLOW_RESULTS)/6_final.odb: rtl/sar_ctrl.sv flow/config.mk flow/sar_ctrl.sdc flow/sar_flow.py
+	python3 flow/sar_flow.py --work build/flow
+
+$(ROUTED): $(FLOW_RESULTS)/6_final.odb flow/write_cdl.tcl flow/routed_netlist.py
+	SAR_ODB=$(FLOW_RESULTS)/6_final.odb SAR_CDL=build/flow/sar_ctrl.cdl \
+	  SAR_CDL_MASTERS=$(FLOW_HOME)/platforms/sky130hd/cdl/sky130hd.cdl \
+	  openroad -no_init -exit flow/write_cdl.tcl > build/flow/write_cdl.log 2>&1 \
+	  || { tail -20 build/flow/write_cdl.log >&2; exit 1; }
+	python3 flow/routed_netlist.py build/flow/sar_ctrl.cdl $(FLOW_RESULTS)/6_final.spef $@
+
+hold: all
+	signoff sim flow/routed.toml hold_path -j $(JOBS) --out build/signoff/hold
+
+controller-power: all $(ROUTED)
+	signoff sim flow/routed.toml controller_power --corner tt --out build/signoff/controller_power
+
 # LAYOUT OF THE CORE
 # Magic runs in build/layout, so the device cells land beside the core. A Tcl error ends
 # the script without a save and Magic still exits 0, so the log is read as well.

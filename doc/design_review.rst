@@ -123,10 +123,11 @@ plan as written.
        1.28 V and above. Near threshold at ss, 0 C, clock-buffer mismatch can exceed a
        short register-to-register path, and a hold failure corrupts the search.
      - major
-     - Not built yet. The flow will take a hold margin from a transistor-level run of the
-       flop, its clock buffers and the shortest routed path at 1.14 V, ss, 0 C with
-       mismatch, and apply it as clock uncertainty.
-     - Listed in signoff/pending (sar_hold_at_supply).
+     - ``make hold`` simulates the shortest routed path with its clock buffers as the kit
+       cells' transistors at both ends of the rail, and the SDC takes the spread of its
+       margin over seeds as hold uncertainty (0.27 ns).
+     - ``hold_path`` of flow/routed.toml, seeds 1 to 10: worst margin 0.499 ns at ff_hot,
+       3.43 ns or more at ss_cold (section The controller).
    * - 10
      - Nothing says how long en must stay low after power-up. With en tied high the
        registers wake in any state, and with en raised just after the supply the DAC bias
@@ -468,3 +469,136 @@ the sample sigma.
   quantization term grows to ±0.67 mV against ±0.6 mV. The residual budget then sums to
   about 1.5 mV, within ±2 mV.
 - The trim range at ss_cold is 27.3 mV on its worst seed, just above the 27 mV target.
+
+The controller
+--------------
+
+sar_ctrl is checked on its RTL by a self-checking bench and a reset test, and on its
+routed cells by the stock flow and two transistor-level runs outside CI.
+
+Self-checking bench and reset test
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tb/sar_bench.sv runs the RTL in Verilator around a behavioural OTA and latch. The OTA
+integrates its error in trim steps, offset + (code - 32) - half/2, onto ota_out while rst
+is low, and the latch sets cmp on the rising lclk. The half step enters with the opposite
+sign to the code, as the ``trim_step`` deck measures it, so the ideal held code is
+floor(32.5 - offset) within 0 to 63. At every falling clock edge the bench checks en_bias,
+cal, rst, lclk, half and done against the sequence of the plan, and the code against one
+built from the latch's own decisions. It also checks that done rises on the 34th rising
+edge after en and that the held code is the ideal one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 50
+
+   * - Cases
+     - Count
+     - Check
+   * - Offset at the centre of each code 0 to 63
+     - 64
+     - Held code exact
+   * - 0.01 step on each side of the 63 decision boundaries
+     - 126
+     - Held code exact
+   * - Offsets of +32.6, +100, -31.6 and -100 steps
+     - 4
+     - Code 0 or 63
+   * - Comparator noise of 0.2 step sigma, fixed seed, offsets within ±30 steps
+     - 16
+     - Residual within half a step plus 5 sigma
+   * - en falling at clock 3, 12 (lclk high), 21 and 33, then a full search
+     - 4
+     - Every output back to its reset value within 1 ns, then exact
+   * - en rising 1 ps before, at and 1 ps after a clock edge
+     - 3
+     - Exact, with the edge at en counted or not
+   * - trim_en toggled three times after done, and held low through the search
+     - 2
+     - Code 32 while low and the held code while high, done stays high
+
+``signoff sim signoff/drosa.toml sar_bench --corner tt`` gives 0 failures in 219 cases.
+With the planted fault sar_decision_bit applied to a copy and the bench rebuilt, the same
+command gives 5030 failed checks, and logic_bench_failures misses.
+
+tb/sar_reset.sv runs in Icarus, which starts every register at X. It fails unless the
+outputs are unknown before reset, holds en low for four clocks with trim_en both ways,
+then runs a whole calibration. ``sar_reset`` reads 0 unknown outputs. A copy with lclk
+left out of the reset read 1.
+
+Stock flow
+~~~~~~~~~~
+
+flow/sar_flow.py runs the kit's stock OpenROAD flow on sky130hd (flow/config.mk) and then
+times the routed database with its extracted SPEF in OpenSTA, one Liberty view at a time.
+The kit ships no Liberty for the 1.14 to 1.32 V rail, so the lowest views stand in: ss at
+-40 C and 1.28 V, and ff at -40 C and 1.56 V. The SDC sets the 1 MHz clock, a 5% derate
+and 0.27 ns of hold uncertainty from the hold run below. en is not timed, because at its
+release every register but the synchroniser and rst loads its reset value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (``sar_flow``)
+     - Slow
+     - Fast
+     - Without the uncertainty
+   * - Setup slack, ns
+     - 289.09
+     - 298.31
+     - same
+   * - Hold slack, ns
+     - 2.147
+     - 0.128
+     - 2.417 and 0.398
+   * - Routing violations
+     - 0
+     -
+     -
+
+The routed block holds 171 cells, 24 of them registers, in an 80 by 80 um die. The flow
+took 1 min 25 s on one core, and 1 min 46 s as a bench under ``signoff sim``.
+
+Hold at the rail
+~~~~~~~~~~~~~~~~
+
+The shortest register-to-register path of the routed block runs from en_bias (dfrtp_1)
+through one nor2b_1 into state[0] (dfstp_1), both on the same leaf of the clock tree.
+flow/hold_path.sp is typed from the flow's path report and net capacitances. It drives
+the clock through the SDC's inv_2 and both levels of clkbuf_16, with the wire and the
+other pins lumped at each driver, and simulates the kit cells' transistor netlists. The
+margin is the time from the capture clock to the data edge at state[0], less the switching
+point of a replica dfstp_1 behind its own copy of the tree, found by bisection on its data
+edge. The switching point is where the captured value flips, not the Liberty hold time,
+and the replica is another mismatch draw of the same cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - ``make hold``
+     - Path, ns
+     - Switching point, ns
+     - Margin, ns
+   * - ss_cold, nominal
+     - 2.898
+     - -0.794
+     - 3.692
+   * - ss_cold, seeds 1 to 10
+     - 2.645 to 3.625
+     - -0.998 to -0.632
+     - 3.432 to 4.622
+   * - ff_hot, nominal
+     - 0.458
+     - -0.063
+     - 0.521
+   * - ff_hot, seeds 1 to 10
+     - 0.428 to 0.482
+     - -0.076 to -0.043
+     - 0.499 to 0.550
+
+state[0] kept its value on every run. The worst margin, 0.499 ns at ff_hot seed 8, is
+above the 0.398 ns that OpenSTA gives on the fast Liberty without uncertainty. The margin
+fell up to 0.26 ns below nominal at ss_cold, and that spread is the SDC's hold uncertainty
+(0.27 ns). The 20 seeded runs took 14.6 minutes on two cores.

@@ -17,6 +17,26 @@ Outputs of the controller came out in the wrong order
    packs its vectors as ``{clk, en, trim_en, cmp}`` and ``{en_bias, ..., code[5:0]}``, in
    the order of the node lists in ``spice/drosa.spice``.
 
+Controller on transistors
+-------------------------
+
+The hold deck's replica never saw its data edge
+   Symptom: in ``hold_path`` the measure of the replica's data edge found nothing, and its
+   data input stayed at 0 V. Cause: the vectors of the bisection were made after the first
+   ``tran``, as in the latch entry below, so the ``alter`` of the data PWL had no edge time
+   to write. Fix: every vector is made before the first ``tran``, and the supply level
+   enters the PWL as ``$&supply``.
+
+The hold deck wrote a file named vhalf
+   Symptom: path_holds read 1.14 in place of 1. Cause: ``>`` in a ``let`` is a redirect, as
+   in the calibration deck. Fix: ``gt``.
+
+The hold deck stopped at ff_hot
+   Symptom: ``Timestep too small`` on the data source at the last time point of one
+   bisection step. Cause: not found. It came with a 1 ps step on a 12 ns run. Fix: a 5 ps
+   step, with which every nominal and seeded run at ss_cold and ff_hot completes, and the
+   bisection still resolves 0.3 ps.
+
 Benches
 -------
 

@@ -6,7 +6,12 @@
 current_design sar_ctrl
 
 # CLOCK
+# The hold margin of the shortest routed path on the kit cells' transistors (make hold,
+# ss at 0 C and 1.14 V and ff at 70 C and 1.32 V, seeds 1 to 10) fell up to 0.26 ns below
+# its nominal value, at ss. Mismatch is not in the Liberty views, so that spread is
+# taken as hold uncertainty.
 create_clock -name clk -period 1000 [get_ports clk]
+set_clock_uncertainty -hold 0.27 [get_clocks clk]
 
 # DERATE
 set_timing_derate -early 0.95

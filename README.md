@@ -32,7 +32,7 @@ DROSA is a low-voltage buffer macro for the SKY130 sensor-interface chip. Its co
 | drosa_latch | xschem/drosa_latch.sch | StrongARM with a low-Vt input pair and a NAND SR latch |
 | drosa_analog | spice/drosa_analog.spice | The four blocks wired |
 | drosa | spice/drosa.spice | drosa_analog, sar_ctrl in d_cosim through Verilator, bridges and kit cells on every control line |
-| sar_ctrl | rtl/sar_ctrl.sv | Synchroniser, settle count, four clocks a bit, code hold, trim bypass |
+| sar_ctrl | rtl/sar_ctrl.sv, tb/, flow/ | Synchroniser, settle count, four clocks a bit, code hold, trim bypass. Self-checking bench, reset test and stock flow on sky130_fd_sc_hd |
 
 ## Results
 
@@ -62,9 +62,22 @@ The drawn core has its own configuration, `signoff run signoff/drosa_core.toml`,
 
 The offset before trim reads 6.9 mV (3 sigma) where the schematic gave 14.4 mV. The loop deck at tt on seeds 1 to 10 gives a spread of ota_out of 1.6 mV (sigma) extracted and 1.9 mV on the schematic, so the two views of the OTA agree. The schematic's calibration deck read 4.3 mV on the same seeds, with one seed at -10.2 mV, and that difference is not explained yet.
 
-CI ran 19 minutes on 8 cores (`.ci/run`, clean clone), of which 16 minutes are the rows of drosa.toml. One calibration at ss_cold takes 3.0 minutes on the extracted core against 0.8 minutes on the schematic.
+CI ran 19 minutes on 8 cores (`.ci/run`, clean clone), of which 16 minutes are the rows of drosa.toml. One calibration at ss_cold takes 3.0 minutes on the extracted core against 0.8 minutes on the schematic. The controller's benches came later and have not been timed in a whole run: the flow takes 1 min 46 s on one core under `signoff sim`, and the bench and the reset test a few seconds.
 
-The model's rows and the controller's bench, reset test and flow rows stand open in signoff/pending with their reasons.
+The controller's rows were run one bench at a time with `signoff sim signoff/drosa.toml BENCH --corner tt` on this revision, not in a whole sign-off run:
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Self-checking bench, failed checks | 0 | 0 | sar_bench, RTL in Verilator |
+| Self-checking bench, cases | 64 | 219 | sar_bench |
+| Outputs unknown after reset | 0 | 0 | sar_reset, RTL in Icarus |
+| Routing violations | 0 | 0 | sar_flow, stock flow on sky130hd |
+| Setup slack, slow and fast Liberty, 5% derate | 0 ns | 289.09 and 298.31 ns | sar_flow, routed with extracted SPEF |
+| Hold slack, slow and fast Liberty, 5% derate | 0 ns | 2.147 and 0.128 ns | sar_flow, with 0.27 ns of hold uncertainty |
+
+The flow times the controller on the kit's lowest Liberty views (ss at -40 C and 1.28 V, ff at -40 C and 1.56 V), since none is made for the 1.14 to 1.32 V rail. `make hold` checks the shortest routed path on the kit cells' transistors at ss_cold and ff_hot with seeds 1 to 10: the worst hold margin is 0.499 ns, at ff_hot. doc/design_review.rst (section The controller) has the cases of the bench, the hold run and the controller's power.
+
+The model's rows stand open in signoff/pending with their reasons.
 
 ## Ports
 
@@ -91,11 +104,11 @@ make run     # netlists, the controller model and the whole circuit at tt, print
 make check   # what CI runs: build, pytest, signoff run on each configuration, then the pending list
 ```
 
-`make` builds the xschem netlists under build/xschem, the Verilator model of sar_ctrl for d_cosim under build/cosim, and the core's layout under build/layout (Magic runs layout/drosa_core.tcl, which places the parts drawn by the other scripts in layout/). `make layout-plot` renders doc/drosa_core_layout.png with KLayout's Python module ($PYTHON_EXE). `make check` also makes a Python environment in build/venv from requirements.txt. `.ci/run` installs the system packages and calls `make check`. The design review decks run at tt with `make design-review`.
+`make` builds the xschem netlists under build/xschem, the Verilator model of sar_ctrl for d_cosim under build/cosim, the controller's self-checking bench under build/sar_bench, and the core's layout under build/layout (Magic runs layout/drosa_core.tcl, which places the parts drawn by the other scripts in layout/). `make layout-plot` renders doc/drosa_core_layout.png with KLayout's Python module ($PYTHON_EXE). `make check` also makes a Python environment in build/venv from requirements.txt. `.ci/run` installs the system packages and calls `make check`. The design review decks run at tt with `make design-review`.
 
-Two longer runs stay outside CI and are recorded in doc/design_review.rst. `make crossings` runs each block's shortest bench and the calibration, loop, follower and wells decks at the four crossings of the ranges (benches/crossings.toml). `make review-mismatch` runs the latch offset and trim-step decks on seeds 1 to 10 at every corner, and the kit's mult check (benches/review_mismatch.toml).
+Four longer runs stay outside CI and are recorded in doc/design_review.rst. `make crossings` runs each block's shortest bench and the calibration, loop, follower and wells decks at the four crossings of the ranges (benches/crossings.toml). `make review-mismatch` runs the latch offset and trim-step decks on seeds 1 to 10 at every corner, and the kit's mult check (benches/review_mismatch.toml). `make hold` and `make controller-power` run the routed controller as the kit cells' transistors (flow/routed.toml): its shortest hold path on seeds 1 to 10 at ss_cold and ff_hot, and its supply power at tt.
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with d_cosim, xschem, Verilator, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT. There are two configurations: signoff/drosa.toml holds every row of the specification, with the extracted core and the other blocks on their schematics, and signoff/drosa_core.toml holds the drawn core's DRC, LVS and unity-gain frequency on its extracted layout. Only a last line of SIGNOFF PASS from `signoff run` on each is signed off. Until then the run ends in SIGNOFF OPEN when every miss stands in signoff/pending, and CI passes on that, while SIGNOFF FAIL or ERROR fails CI.
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT. There are two configurations: signoff/drosa.toml holds every row of the specification, with the extracted core and the other blocks on their schematics, and signoff/drosa_core.toml holds the drawn core's DRC, LVS and unity-gain frequency on its extracted layout. Only a last line of SIGNOFF PASS from `signoff run` on each is signed off. Until then the run ends in SIGNOFF OPEN when every miss stands in signoff/pending, and CI passes on that, while SIGNOFF FAIL or ERROR fails CI.
 
 ## Documents
 
