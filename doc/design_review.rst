@@ -602,3 +602,33 @@ state[0] kept its value on every run. The worst margin, 0.499 ns at ff_hot seed 
 above the 0.398 ns that OpenSTA gives on the fast Liberty without uncertainty. The margin
 fell up to 0.26 ns below nominal at ss_cold, and that spread is the SDC's hold uncertainty
 (0.27 ns). The 20 seeded runs took 14.6 minutes on two cores.
+
+Power of the controller
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make controller-power`` turns the routed block into a subcircuit of kit cells with the
+flow's extracted wire capacitance (flow/routed_netlist.py), and simulates it at tt (1.2 V,
+27 C) on a supply of its own. The clock runs at 1 MHz through a clkbuf_1, en rises at
+2.3 us, cmp follows a pattern that gives both decisions, and every output drives the kit
+buffer that it drives in the whole circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - ``controller_power``, tt
+     - Window
+     - Power, uW
+   * - en low, clock running
+     - 0.2 to 2.2 us
+     - 0.485
+   * - Calibration search
+     - 14 to 34 us
+     - 0.654
+   * - Following, after done
+     - 38 to 46 us
+     - 0.472
+
+done rose 33.2 us after en. The power row of the whole circuit is measured with the
+controller in d_cosim, so it does not hold these figures. The run took 13.5 minutes on one
+core after the flow.

@@ -40,13 +40,15 @@ xl_code4 code4 vss vss vdd vdd l_code4 sky130_fd_sc_hd__buf_1
 xl_code5 code5 vss vss vdd vdd l_code5 sky130_fd_sc_hd__buf_1
 
 .control
-save i(vctrl) v(done) v(cal)
-tran 2n 50u
+save i(vctrl) v(done)
+let vhalf = @vctrl[dc]/2
+tran 2n 46u
 
-* The search runs from clock 10 to 34 after en, 12 to 36 us here, and done rises near 36 us.
-meas tran done_at when v(done)={vdd/2} rise=1
+* The search runs from clock 10 to 34 after en, 12.5 to 35.5 us here, and done rises at
+* 35.5 us. The clock runs on while en is low and after done.
+meas tran done_at when v(done)=vhalf rise=1
 meas tran current_search avg i(vctrl) from=14u to=34u
-meas tran current_follow avg i(vctrl) from=40u to=50u
+meas tran current_follow avg i(vctrl) from=38u to=46u
 meas tran current_reset avg i(vctrl) from=0.2u to=2.2u
 let search_uw = -current_search*@vctrl[dc]*1e6
 let follow_uw = -current_follow*@vctrl[dc]*1e6

@@ -1,5 +1,3 @@
-# Worst setup and hold slack of the routed controller on one Liberty corner.
-
 read_liberty $::env(SAR_LIB)
 read_db $::env(SAR_ODB)
 read_sdc $::env(SAR_SDC)

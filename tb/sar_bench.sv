@@ -106,8 +106,8 @@ module sar_bench;
     e_code = (e_done && !expected_trim) ? 6'd32 : expected_code;
 
     if ({en_bias, cal, rst, lclk, half, done} !== {e_bias, e_cal, e_rst, e_lclk, e_cal, e_done})
-      miss("phase", $sformatf("clock %0d: en_bias cal rst lclk half done %b%b%b%b%b%b, expected %b%b%b%b%b%b",
-           clock_count, en_bias, cal, rst, lclk, half, done,
+      miss("phase", $sformatf("clock %0d: en_bias cal rst lclk half done %b%b%b%b%b%b, %s %b%b%b%b%b%b",
+           clock_count, en_bias, cal, rst, lclk, half, done, "expected",
            e_bias, e_cal, e_rst, e_lclk, e_cal, e_done));
     if (code !== e_code)
       miss("code", $sformatf("clock %0d: code %0d, expected %0d", clock_count, code, e_code));
