@@ -484,9 +484,10 @@ integrates its error in trim steps, offset + (code - 32) - half/2, onto ota_out 
 is low, and the latch sets cmp on the rising lclk. The half step enters with the opposite
 sign to the code, as the ``trim_step`` deck measures it, so the ideal held code is
 floor(32.5 - offset) within 0 to 63. At every falling clock edge the bench checks en_bias,
-cal, rst, lclk, half and done against the sequence of the plan, and the code against one
-built from the latch's own decisions. It also checks that done rises on the 34th rising
-edge after en and that the held code is the ideal one.
+cal, rst, lclk, half and done against the Sequence table of the DROSA architecture, and
+the code against one built from the latch's own decisions. rst stays low until the first
+rising edge after en, as it is with en low. The bench also checks that done rises on the
+34th rising edge after en and that the held code is the ideal one.
 
 .. list-table::
    :header-rows: 1
