@@ -6,15 +6,17 @@ CELLS := drosa_bias drosa_core drosa_switches drosa_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/sar_ctrl.so
 LAYOUT := build/layout/drosa_core.mag
+SAR_BENCH := build/sar_bench/Vsar_bench
 CONFIG := signoff/drosa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim layout layout-plot venv run check test signoff design-review \
         trim-step dac-settle decision-threshold loop-breaks crossings review-mismatch \
-        records dac-transfer thd-sweep plots clean
+        records dac-transfer thd-sweep plots clean \
+        sar-bench sar-reset sar-flow hold controller-power
 
-all: netlists cosim layout
+all: netlists cosim layout sar-bench
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -35,6 +37,44 @@ $(COSIM): rtl/sar_ctrl.sv cosim/sar_ctrl_cosim.sv
 	  ../../cosim/sar_ctrl_cosim.sv ../../rtl/sar_ctrl.sv > vlnggen.log 2>&1 \
 	  || { tail -30 vlnggen.log >&2; exit 1; }
 	mv build/cosim/.so $@
+
+# CONTROLLER BENCH, RESET TEST AND FLOW
+sar-bench: $(SAR_BENCH)
+
+$(SAR_BENCH): tb/sar_bench.sv rtl/sar_ctrl.sv
+	@rm -rf build/sar_bench && mkdir -p build/sar_bench
+	verilator --binary --timing --sched-zero-delay -Wall -Wno-PROCASSINIT -j 2 \
+	  --top-module sar_bench -Mdir build/sar_bench tb/sar_bench.sv rtl/sar_ctrl.sv \
+	  > build/sar_bench.log 2>&1 || { tail -30 build/sar_bench.log >&2; exit 1; }
+
+sar-reset:
+	$(SIM) sar_reset --corner tt --out build/signoff/sar_reset
+
+sar-flow:
+	$(SIM) sar_flow --corner tt --out build/signoff/sar_flow
+
+# ROUTED CONTROLLER ON TRANSISTORS, OUTSIDE CI
+# The flow runs once into build/flow, and its routed cells and wire capacitance become
+# a SPICE subcircuit of kit cells for the hold and power decks of flow/routed.toml.
+export FLOW_HOME ?= /opt/orfs/flow
+FLOW_RESULTS := build/flow/orfs/results/sky130hd/sar_ctrl/base
+ROUTED := build/flow/sar_ctrl_routed.spice
+
+$(FLOW_RESULTS)/6_final.odb: rtl/sar_ctrl.sv flow/config.mk flow/sar_ctrl.sdc flow/sar_flow.py
+	python3 flow/sar_flow.py --work build/flow
+
+$(ROUTED): $(FLOW_RESULTS)/6_final.odb flow/write_cdl.tcl flow/routed_netlist.py
+	SAR_ODB=$(FLOW_RESULTS)/6_final.odb SAR_CDL=build/flow/sar_ctrl.cdl \
+	  SAR_CDL_MASTERS=$(FLOW_HOME)/platforms/sky130hd/cdl/sky130hd.cdl \
+	  openroad -no_init -exit flow/write_cdl.tcl > build/flow/write_cdl.log 2>&1 \
+	  || { tail -20 build/flow/write_cdl.log >&2; exit 1; }
+	python3 flow/routed_netlist.py build/flow/sar_ctrl.cdl $(FLOW_RESULTS)/6_final.spef $@
+
+hold: all
+	signoff sim flow/routed.toml hold_path -j $(JOBS) --out build/signoff/hold
+
+controller-power: all $(ROUTED)
+	signoff sim flow/routed.toml controller_power --corner tt --out build/signoff/controller_power
 
 # LAYOUT OF THE CORE
 # Magic runs in build/layout, so the device cells land beside the core. A Tcl error ends
