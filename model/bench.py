@@ -1,0 +1,351 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.op_audit import flatten, match, schematic_devices, subcircuits, listing_lines
+from measure.record import RecordError, load_columns
+from model import equations, parameters
+from model.netlist import device_dump, log_values, threshold_check
+from model.simulate import ROOT, SimulationError, model_deck, run, signoff_environment, transistor_deck
+
+CORE = "m.xdut.xanalog.xcore."
+LATCH = "m.xdut.xanalog.xlatch."
+SCHEMATIC = "build/xschem/drosa_core.spice"
+OFFSET = re.compile(r"^offset_mv (\S+) (\S+)\s*$")
+DRIFT = re.compile(r"^drift_offset_mv (\S+) (\S+)\s*$")
+RAMP = re.compile(r"^ramp_decision (\S+) (\S+) (\S+)\s*$")
+
+# Matched groups of drosa_ota, each as the devices on fold_n's side (for the mirror, its
+# output side) against the other. The kit's delvto raises a PMOS current and lowers an NMOS
+# current, so a positive shift of a pair device or of a sink adds current into its node.
+GROUP_SIDES = {
+    "pair": (("x1.xm3", "x1.xm4"), ("x1.xm2", "x1.xm5")),
+    "sinks": (("x1.xm7",), ("x1.xm6",)),
+    "mirror": (("x1.xm11",), ("x1.xm10",)),
+}
+TAIL = "x1.xm1"
+LATCH_PAIR = ("xm1", "xm2")
+
+INTEGRATION_S = 1e-6     # one integration, one clock of the controller
+SEARCH_S = 24e-6         # six bits of four clocks; slower noise acts as offset
+POPULATION = 100_000
+POPULATION_SEED = 1
+
+
+# SWEEP DECK
+
+def sweep_offsets(text):
+    """{label: offset in mV} from the echo lines of model_sweep.sp; the codes of SWEEP_CODES
+    and CHECK_CODE come back by code."""
+    found = {}
+    for line in text.splitlines():
+        match_ = OFFSET.match(line)
+        if match_:
+            try:
+                found[match_.group(1)] = float(match_.group(2))
+            except ValueError:
+                raise RecordError(f"unreadable offset line {line.strip()!r}") from None
+    labels = {f"vcode{bit}": 1 << bit for bit in range(equations.BITS - 1)}
+    labels |= {f"vcode{equations.BITS - 1}": equations.MID_CODE, "code0": 0, "code31": 31, "code63": 63,
+               f"code{parameters.CHECK_CODE}": parameters.CHECK_CODE, "half": "half"}
+    missing = [label for label in labels if label not in found]
+    if missing:
+        raise RecordError(f"model_sweep printed no offset at {missing[0]}")
+    offsets = {labels[label]: found[label] for label in labels}
+    if "code32" in found and abs(found["code32"] - offsets[equations.MID_CODE]) > 1e-3:
+        raise RecordError("model_sweep read two offsets at code 32")
+    offsets["half"] -= found["code32"]
+    return offsets
+
+
+def kit_slopes(header_text):
+    """Threshold mismatch slope of each device type in V um, from the kit file that the
+    corner's header includes."""
+    paths = re.findall(r"(?m)^\.include\s+\"?(\S*models_global\.spice)\"?", header_text)
+    if len(paths) != 1:
+        raise RecordError("the header includes no single models_global.spice")
+    slopes = dict(re.findall(r"sw_mm_vth0_(\w+)\s*=\s*([-+0-9.eE]+)", Path(paths[0]).read_text()))
+    factor = re.search(r"(?m)^\.param\s+mismatch_factor\s*=\s*([-+0-9.eE]+)", header_text)
+    if not slopes or not factor:
+        raise RecordError("no mismatch slopes or mismatch_factor in the kit's models")
+    return {kind: float(value) * float(factor.group(1)) for kind, value in slopes.items()}
+
+
+def device_kind(name):
+    found = re.search(r"\.m(sky130_fd_pr__\w+)$", name)
+    if not found:
+        raise RecordError(f"{name} is not a kit MOSFET")
+    return found.group(1)
+
+
+def device_sigma(name, values, slopes):
+    """Threshold spread of one device in volts. The kit divides its draw by sqrt(w l mult),
+    and xschem writes mult equal to m."""
+    kind = device_kind(name)
+    if kind not in slopes:
+        raise RecordError(f"no mismatch slope for {kind}")
+    area = values["w"] * values["l"] * 1e12 * values["m"]
+    return slopes[kind] / np.sqrt(area)
+
+
+def core_names(listing_path):
+    """ngspice names of the core's MOSFETs keyed by their path under drosa_core, and their nets."""
+    cells, _ = subcircuits(listing_lines(listing_path), listing_path)
+    devices = flatten(cells, "drosa_core", listing_path)
+    return {key: CORE + key + ".m" + device.kind for key, device in devices.items()}, devices
+
+
+def groups(devices, listing_path, schematic_path, slopes):
+    """Ratio, spread and sigma of each matched group, and the pair's bulk transconductance.
+    spread = (side one - side two) of sum(gm * delvto) / sum(gm), sign as in GROUP_SIDES."""
+    names, simulated = core_names(listing_path)
+    found = match(schematic_devices(schematic_path), simulated,
+                  [name for sides in GROUP_SIDES.values() for side in sides for name in side] + [TAIL])
+
+    def members(schematic_name):
+        keys = [key for key, _ in found[schematic_name]]
+        missing = [names[key] for key in keys if names[key] not in devices]
+        if missing:
+            raise RecordError(f"no operating point for {missing[0]}")
+        return [(names[key], devices[names[key]]) for key in keys]
+
+    pair = [values for side in GROUP_SIDES["pair"] for name in side for _, values in members(name)]
+    gmb = sum(values["gmbs"] for values in pair) / 2
+    if gmb <= 0:
+        raise RecordError("the pair has no bulk transconductance")
+
+    ratios, spreads, sigmas = [], [], []
+    for group, sides in GROUP_SIDES.items():
+        current = []
+        variance = 0.0
+        transconductance = []
+        for side, sign in zip(sides, (1, -1)):
+            devices_ = [item for name in side for item in members(name)]
+            current.append(sign * sum(values["gm"] * values["delvto"] for _, values in devices_))
+            transconductance.append(sum(values["gm"] for _, values in devices_))
+            variance += sum((values["gm"] * device_sigma(name, values, slopes)) ** 2 for name, values in devices_)
+        gm = sum(transconductance) / 2
+        ratios.append(gm / gmb)
+        spreads.append(sum(current) / gm * 1e3)
+        sigmas.append(np.sqrt(variance) / gm * 1e3)
+
+    # A tail shift reaches the output only through the split of its current by the pair.
+    side_one = sum(values["gm"] for name in GROUP_SIDES["pair"][0] for _, values in members(name))
+    side_two = sum(values["gm"] for name in GROUP_SIDES["pair"][1] for _, values in members(name))
+    tail = members(TAIL)
+    gm_tail = sum(values["gm"] for _, values in tail)
+    split = (side_one - side_two) / (side_one + side_two)
+    ratios.append(gm_tail * split / gmb)
+    spreads.append(sum(values["gm"] * values["delvto"] for _, values in tail) / gm_tail * 1e3)
+    sigmas.append(np.sqrt(sum((values["gm"] * device_sigma(name, values, slopes)) ** 2
+                              for name, values in tail)) / gm_tail * 1e3)
+    return ratios, spreads, sigmas, gmb
+
+
+def latch_sigma(devices, slopes):
+    names = [name for name in devices if name.startswith(LATCH)]
+    pair = [[name for name in names if name.split(".")[-2] == device] for device in LATCH_PAIR]
+    if any(len(side) != 1 for side in pair):
+        raise RecordError("the latch's input pair is not in the device dump")
+    return float(np.sqrt(sum(device_sigma(side[0], devices[side[0]], slopes) ** 2 for side in pair)) * 1e3)
+
+
+def noise_sigma(path):
+    data = load_columns(path, 2, 20)
+    return equations.band_noise(data[:, 0], data[:, 1], INTEGRATION_S, 1 / SEARCH_S) * 1e3
+
+
+# DECISION DECK
+
+def ramp_threshold(text):
+    """Middle of the last 2 mV step that left cmp low and the first that set it."""
+    points = []
+    for line in text.splitlines():
+        found = RAMP.match(line)
+        if found:
+            try:
+                points.append((float(found.group(2)), float(found.group(3))))
+            except ValueError:
+                raise RecordError(f"unreadable ramp line {line.strip()!r}") from None
+    if len(points) < 3:
+        raise RecordError("model_decision printed fewer than three ramp decisions")
+    levels = np.array([level for level, _ in points])
+    high = np.array([flag > 0.5 for _, flag in points])
+    if np.any(np.diff(levels) <= 0):
+        raise RecordError("the forced ramp on ota_out does not rise")
+    if high[0] or not high[-1]:
+        raise RecordError(f"the latch threshold lies outside the ramp of {levels[0]:.1f} to {levels[-1]:.1f} mV")
+    first = int(np.argmax(high))
+    if not np.all(high[first:]):
+        raise RecordError("cmp fell again higher up the ramp")
+    return float((levels[first - 1] + levels[first]) / 2)
+
+
+def drift_offsets(text):
+    found = {}
+    for line in text.splitlines():
+        match_ = DRIFT.match(line)
+        if match_:
+            try:
+                found[match_.group(1)] = float(match_.group(2))
+            except ValueError:
+                raise RecordError(f"unreadable drift line {line.strip()!r}") from None
+    if set(found) != {"0", "70"}:
+        raise RecordError("model_decision printed no offset at 0 and 70 C")
+    return [found["0"], found["70"]]
+
+
+def decision_deck(told, trial, following):
+    deck = model_deck(told, "model_decision")
+    return deck.replace("\n.include drosa_held.spice\n",
+                        f"\n.include drosa_held.spice\n.param trial_code={trial} next_code={following}\n", 1)
+
+
+# MEASUREMENTS
+
+def measure(told):
+    """Run the three decks and gather the parameter record."""
+    folder = Path(told["dir"])
+    header = Path(told["header"]).read_text()
+    slopes = kit_slopes(header)
+
+    text = run(model_deck(told), "model_sweep", folder)
+    offsets = sweep_offsets(text)
+    devices = device_dump((folder / "devices_model.txt").read_text(), folder / "devices_model.txt",
+                          ("delvto", "gm", "gmbs", "w", "l", "m"))
+    ratios, spreads, sigmas, gmb = groups(devices, folder / "netlist_model.txt", ROOT / SCHEMATIC, slopes)
+    record = {
+        "corner": told["corner"],
+        "seed": int(told["seed"] or 0),
+        "temperature_c": float(told["temp"]),
+        "sweep_offsets_mv": [offsets[code] for code in parameters.SWEEP_CODES],
+        "check_offset_mv": offsets[parameters.CHECK_CODE],
+        "half_step_mv": offsets["half"],
+        "group_ratios": ratios,
+        "group_spreads_mv": spreads,
+        "group_sigmas_mv": sigmas,
+        "pair_gmb_s": gmb,
+        "latch_sigma_mv": latch_sigma(devices, slopes),
+    }
+
+    # decision terms and drift at the code that the model holds
+    zero, weights, curve = equations.fit_transfer(parameters.SWEEP_CODES, record["sweep_offsets_mv"])
+    linear = equations.code_offsets(zero, weights)
+    table = equations.bend(linear, curve)
+    trial = int(equations.search(linear, record["half_step_mv"], bend_per_mv=curve))
+    following = trial + 1 if trial < equations.CODES - 1 else trial - 1
+    text = run(decision_deck(told, trial, following), "model_decision", folder)
+    rises = log_values(text, ("trial_rise_mv", "next_rise_mv"))
+    gain = equations.integration_gain(rises["trial_rise_mv"], rises["next_rise_mv"], table[trial], table[following])
+    if gain <= 0:
+        raise RecordError(f"the integration gain came out at {gain:.3g}")
+    record["integration_gain"] = gain
+    record["reset_mv"] = equations.reset_error(rises["trial_rise_mv"], gain, table[trial], record["half_step_mv"])
+    record["latch_threshold_mv"] = ramp_threshold(text)
+    record["drift_code"] = trial
+    record["drift_offsets_mv"] = drift_offsets(text)
+    band = noise_sigma(folder / "noise_input.txt")
+    reset = equations.reset_noise(gain, gmb, INTEGRATION_S, 273.15 + record["temperature_c"]) * 1e3
+    record["noise_mv"] = float(np.hypot(band, reset))
+
+    text = run(transistor_deck(told), "calibration", folder)
+    values = log_values(text, ("residual_offset_mv", "offset_untrimmed_mv", "trim_code"))
+    record["transistor_code"] = int(round(values["trim_code"]))
+    record["transistor_residual_mv"] = values["residual_offset_mv"]
+    record["transistor_untrimmed_mv"] = values["offset_untrimmed_mv"]
+    transistor = device_dump((folder / "devices_transistor.txt").read_text(),
+                             folder / "devices_transistor.txt", ("delvto",))
+    worst, _ = threshold_check(devices, transistor)
+    record["threshold_check_uv"] = worst * 1e6
+    return record
+
+
+# FIGURES
+
+def figures(record):
+    """Every figure of the model from one parameter record."""
+    zero, weights, curve = equations.fit_transfer(parameters.SWEEP_CODES, record["sweep_offsets_mv"])
+    linear = equations.code_offsets(zero, weights)
+    table = equations.bend(linear, curve)
+    step = equations.trim_step(table)
+    latch = equations.latch_term(record["latch_threshold_mv"], record["reset_mv"], record["integration_gain"])
+
+    # noise off, against the transistors on the same draw
+    code = int(equations.search(linear, record["half_step_mv"], latch, bend_per_mv=curve))
+    model_residual = float(equations.residual(linear, code, bend_per_mv=curve))
+    agreement = abs(model_residual - record["transistor_residual_mv"]) / step
+
+    # drift with the code held
+    cold, hot = record["drift_offsets_mv"]
+    drift = (hot - cold) / 70.0 * 1e3
+
+    # population with the noise on, around what the group draws leave
+    group_terms = list(zip(record["group_ratios"], record["group_spreads_mv"]))
+    explained = equations.offset_before_trim(group_terms)
+    sigma = equations.offset_sigma(list(zip(record["group_ratios"], record["group_sigmas_mv"])))
+    gain = record["integration_gain"]
+    residuals = equations.population(linear - explained, curve, record["half_step_mv"], sigma,
+                                     record["reset_mv"] / gain, record["latch_sigma_mv"] / gain,
+                                     record["noise_mv"], POPULATION, POPULATION_SEED)
+
+    fit_error = abs(table[parameters.CHECK_CODE] - record["check_offset_mv"])
+    values = {
+        "agreement_lsb": agreement,
+        "trim_step_mv": step,
+        "trim_range_mv": equations.trim_range(table),
+        "drift_uv_per_c": drift,
+        "residual_3sigma_mv": equations.three_sigma(residuals),
+        "residual_mean_mv": float(np.mean(residuals)),
+        "residual_within_2mv": float(np.mean(np.abs(residuals) <= 2.0)),
+        "code_model": code,
+        "code_transistor": record["transistor_code"],
+        "residual_model_mv": model_residual,
+        "residual_transistor_mv": record["transistor_residual_mv"],
+        "offset_code32_mv": record["sweep_offsets_mv"][parameters.SWEEP_CODES.index(equations.MID_CODE)],
+        "offset_untrimmed_transistor_mv": record["transistor_untrimmed_mv"],
+        "offset_groups_mv": explained,
+        "offset_sigma_mv": sigma,
+        "dnl_max_steps": float(np.max(np.abs(equations.dnl(table)))),
+        "bend_per_v": curve * 1e3,
+        "half_step_mv": record["half_step_mv"],
+        "integration_gain": gain,
+        "latch_threshold_mv": record["latch_threshold_mv"],
+        "reset_mv": record["reset_mv"],
+        "decision_term_mv": latch,
+        "noise_uv": record["noise_mv"] * 1e3,
+        "fit_error_uv": fit_error * 1e3,
+        "drift_code": record["drift_code"],
+        "vth_check_uv": record["threshold_check_uv"],
+    }
+    for name, (ratio, spread) in zip(parameters.GROUPS, group_terms):
+        values[f"offset_{name}_mv"] = equations.group_offset(ratio, spread)
+    return values, residuals
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Yield model of the offset trim, with its own block decks")
+    parser.add_argument("--record", help="figures from this parameter record, without simulating")
+    args = parser.parse_args(argv)
+    try:
+        if args.record:
+            record = parameters.read(args.record)
+        else:
+            told = signoff_environment()
+            record = measure(told)
+            parameters.write(record, Path(told["dir"]) / "model_parameters.json")
+        values, residuals = figures(record)
+        if not args.record:
+            np.savetxt(Path(told["dir"]) / "population.txt", residuals, fmt="%.5f")
+    except (RecordError, SimulationError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,182 @@
+import math
+import re
+from pathlib import Path
+
+from measure.record import RecordError
+
+SHOW_DEVICE = re.compile(r"(\S+):$")
+SHOW_MODEL = re.compile(r"\s+model\s+= \S+$")
+SHOW_VALUE = re.compile(r"\s+(\w+)\s+(\S+)$")
+
+
+# CONTROLLER HELD BY SOURCES
+
+def logical_lines(text):
+    """Lines of a SPICE file with continuations joined; comments and blank lines kept apart."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def subcircuit(lines, cell):
+    """Index of the .subckt line of a cell and of its .ends."""
+    starts = [n for n, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line, re.I)]
+    if len(starts) != 1:
+        raise RecordError(f"expected one .subckt {cell}, found {len(starts)}")
+    ends = [n for n, line in enumerate(lines) if n > starts[0] and re.match(r"\.ends\b", line, re.I)]
+    if not ends:
+        raise RecordError(f".subckt {cell} has no .ends")
+    return starts[0], ends[0]
+
+
+def held_controller(top_text, analog_text, probes=("ota_out",)):
+    """drosa and drosa_analog as drosa_held and drosa_analog_held: the XSPICE controller and
+    bridges taken out, the analog sides of the output bridge made ports so that a deck holds
+    every control line with a source, and the probed nets of drosa_analog brought out as
+    ports too. Every other line, and so the order of the kit devices, is kept."""
+    lines = logical_lines(analog_text)
+    start, end = subcircuit(lines, "drosa_analog")
+    header = lines[start].split()
+    missing = [net for net in probes if not any(net in line.split() for line in lines[start + 1:end])]
+    if missing:
+        raise RecordError(f"drosa_analog has no net {missing[0]}")
+    analog = [" ".join(["".join(header[:1]), "drosa_analog_held", *header[2:], *probes]),
+              *(line for line in lines[start + 1:end] if line.strip() and not line.startswith("*")),
+              ".ends drosa_analog_held"]
+
+    lines = logical_lines(top_text)
+    start, end = subcircuit(lines, "drosa")
+    body = lines[start + 1:end]
+    bridges = [line for line in body if re.match(r"a\w*\s.*\bdrosa_to_analog\s*$", line, re.I)]
+    if len(bridges) != 1:
+        raise RecordError(f"expected one output bridge in drosa, found {len(bridges)}")
+    vectors = re.findall(r"\[([^\]]*)\]", bridges[0])
+    if len(vectors) != 2:
+        raise RecordError(f"unparsed output bridge {bridges[0][:60]!r}")
+    controls = vectors[1].split()
+
+    kept = []
+    for line in body:
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if re.match(r"(a\w*|\.model)$", tokens[0] if tokens else "", re.I):
+            continue
+        if tokens and tokens[-1].lower() == "drosa_analog":
+            line = " ".join(tokens[:-1] + list(probes) + ["drosa_analog_held"])
+        kept.append(line)
+    if sum(line.split()[-1] == "drosa_analog_held" for line in kept if line.split()) != 1:
+        raise RecordError("drosa holds no single instance of drosa_analog")
+    header = lines[start].split()
+    top = [" ".join(header[:1] + ["drosa_held"] + header[2:] + controls + list(probes)),
+           *kept, ".ends drosa_held"]
+    return "\n".join(analog + [""] + top) + "\n", controls
+
+
+# DECKS
+
+def inline(text, root):
+    """Text with $ROOT spelled out and each file that it includes from $ROOT written in
+    place, as signoff does for a deck, so that those files may use $ROOT too."""
+    def expand(found):
+        path = Path(str(root) + found.group(1))
+        if not path.is_file():
+            raise RecordError(f"{path}: no such file to include")
+        return inline(path.read_text(), root)
+    text = re.sub(r"(?im)^\.include\s+\$ROOT(\S+)\s*$", expand, text)
+    return text.replace("$ROOT", str(root))
+
+
+def assemble(body, header, netlist, root, control=""):
+    """A deck from a plain bench deck: its title, the corner's models and cells, its own lines
+    with $ROOT spelled out, and more control lines ahead of .end."""
+    lines = body.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise RecordError("a bench deck starts with its title line")
+    rest = inline("\n".join(lines[1:]), root)
+    found = list(re.finditer(r"(?im)^\.end\s*$", rest))
+    if not found:
+        raise RecordError("a bench deck ends with .end")
+    rest = rest[:found[-1].start()]
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{rest}\n{control}.end\n"
+
+
+# NGSPICE LOGS AND DUMPS
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"Timestep too small|no such command|Unable to open|^Undefined parameter|"
+                   r"^Too (few|many) parameters for subcircuit|measure\s+\S+\s+failed")
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def log_errors(text):
+    return [line.strip() for line in text.splitlines() if ERROR.search(line)]
+
+
+def log_values(text, names):
+    """The last value printed as 'name = number' for each name; a missing one fails."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match and match.group(1).lower() in names:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise RecordError(f"unreadable value in {line.strip()!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RecordError(f"the log printed no {', '.join(missing)}")
+    for name, value in found.items():
+        if not math.isfinite(value):
+            raise RecordError(f"{name} is not finite")
+    return found
+
+
+def device_dump(text, path, wanted):
+    """Values of an altshow `show` dump, by device: {name: {parameter: value}}. Every device
+    must carry exactly the wanted parameters."""
+    devices = {}
+    name = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        header = SHOW_DEVICE.match(line)
+        value = SHOW_VALUE.match(line)
+        if header:
+            name = header.group(1).lower()
+            if name in devices:
+                raise RecordError(f"{path}:{number}: {name} listed twice")
+            devices[name] = {}
+        elif SHOW_MODEL.match(line):
+            continue
+        elif value and name is not None:
+            try:
+                devices[name][value.group(1)] = float(value.group(2))
+            except ValueError:
+                raise RecordError(f"{path}:{number}: unreadable value {value.group(2)!r}") from None
+        else:
+            raise RecordError(f"{path}:{number}: unparsed line {line[:60]!r}")
+    if not devices:
+        raise RecordError(f"{path}: no devices")
+    for name, values in devices.items():
+        if set(values) != set(wanted) or not all(map(math.isfinite, values.values())):
+            raise RecordError(f"{path}: {name} lacks a finite {' or '.join(wanted)}")
+    return devices
+
+
+def threshold_check(model, transistor, prefix="m.xdut.xanalog."):
+    """Largest difference of delvto, in volts, between the devices of the analog blocks in two
+    dumps, and how many were compared. A device in one dump alone fails."""
+    left = {name for name in model if name.startswith(prefix)}
+    right = {name for name in transistor if name.startswith(prefix)}
+    if not left:
+        raise RecordError(f"no device under {prefix} to compare")
+    if left != right:
+        extra = sorted(left ^ right)
+        raise RecordError(f"{len(extra)} devices are in one run only, {extra[0]} first")
+    worst = max(abs(model[name]["delvto"] - transistor[name]["delvto"]) for name in left)
+    return worst, len(left)

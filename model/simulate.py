@@ -1,0 +1,57 @@
+import os
+import subprocess
+from pathlib import Path
+
+from measure.record import RecordError
+from model.netlist import assemble, held_controller, log_errors
+
+ROOT = Path(__file__).resolve().parent.parent
+SIGNOFF_KEYS = ("DIR", "HEADER", "NETLIST", "CORNER", "TEMP", "VDD")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_environment():
+    """What signoff tells a command bench about its run; a missing key fails."""
+    missing = [key for key in SIGNOFF_KEYS if not os.environ.get(f"SIGNOFF_{key}")]
+    if missing:
+        raise RecordError(f"not run by signoff: SIGNOFF_{missing[0]} is not set")
+    told = {key.lower(): os.environ[f"SIGNOFF_{key}"] for key in SIGNOFF_KEYS}
+    told["seed"] = os.environ.get("SIGNOFF_SEED", "")
+    return told
+
+
+def run(deck_text, name, folder):
+    """Write a deck to the run folder and simulate it; any ngspice error or a non-zero exit
+    raises. Returns the log's text."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(log, "w") as output:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder,
+                              stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    errors = log_errors(text)
+    if errors or done.returncode:
+        reason = errors[0] if errors else f"exit code {done.returncode}"
+        raise SimulationError(f"{name}: {reason}; see {log}")
+    return text
+
+
+def transistor_deck(told):
+    """The calibration deck as it stands, with a dump of every device's threshold shift."""
+    body = (ROOT / "benches/calibration.sp").read_text()
+    dump = ".control\nset altshow\nshow m : delvto > devices_transistor.txt\n.endc\n"
+    return assemble(body, told["header"], told["netlist"], ROOT, dump)
+
+
+def model_deck(told, name="model_sweep"):
+    """A deck of the model's own, with the controller of spice/drosa.spice held by sources."""
+    held, _ = held_controller((ROOT / "spice/drosa.spice").read_text(),
+                              (ROOT / "spice/drosa_analog.spice").read_text())
+    (Path(told["dir"]) / "drosa_held.spice").write_text(held)
+    body = (ROOT / f"benches/{name}.sp").read_text()
+    return assemble(body, told["header"], told["netlist"], ROOT)
