@@ -11,7 +11,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim layout layout-plot venv run check test signoff design-review \
-        trim-step dac-settle decision-threshold loop-breaks crossings review-mismatch clean
+        trim-step dac-settle decision-threshold loop-breaks crossings review-mismatch \
+        records residual-records clean
 
 all: netlists cosim layout
 
@@ -93,10 +94,24 @@ crossings: all venv
 
 # MISMATCH SPREADS OF THE REVIEW DECKS, OUTSIDE CI
 # Seeds and corners come from the rows of the configuration: 10 seeds at tt, ss_cold and
-# ff_hot for the latch and the trim step, 60 seeds at tt for the mult check.
-review-mismatch: all
-	signoff sim benches/review_mismatch.toml latch_offset trim_step mult_spread \
+# ff_hot for the latch and the trim step, 60 seeds at tt for the mult check, 10 seeds at tt
+# for the offset by group.
+review-mismatch: all venv
+	signoff sim benches/review_mismatch.toml latch_offset trim_step mult_spread offset_groups \
 	  -j $(JOBS) --out build/signoff/review_mismatch
+
+# RESIDUAL SPREAD AGAINST THE MODEL, OUTSIDE CI
+# Each seed is one run of the model bench, which holds a whole calibration on transistors,
+# so 30 seeds and the nominal run at three corners take about 6 core-hours. The records go
+# to build/records: seeds_CORNER.csv, population_CORNER.csv and residual_spread.csv.
+RECORD_SEEDS ?= 30
+
+records: residual-records
+
+residual-records: all venv
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples $(RECORD_SEEDS) \
+	  -j $(JOBS) --out build/signoff/records
+	python3 -m model.records build/signoff/records build/records
 
 # CI
 test: venv

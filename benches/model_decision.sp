@@ -12,10 +12,10 @@
 * from input offset to ota_out and the step that the rst edge leaves. From t_ramp, ota_out
 * is forced through 10 ohm in steps of 2 mV from vref - 24 mV while lclk fires once per
 * step, and the latch's threshold is read from the first step that sets cmp.
-.param t_settle=1u
+.param t_settle=0.5u
 .param t_integrate=1u
 .param t_ramp={2*(t_settle + t_integrate) + 0.1u}
-.param t_period=0.3u
+.param t_period=0.2u
 .param ramp_start=-0.024
 .param ramp_step=0.002
 .param ramp_steps=25

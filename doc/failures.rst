@@ -198,3 +198,34 @@ The headroom audit found no devices on the extracted core
 Device names in the audit dumps were cut short
    Symptom: names in ngspice's ``show`` table ended after 20 characters. Cause: the
    table format. Fix: ``set altshow``, which prints one full name and value a line.
+
+Yield model
+-----------
+
+A sweep of the trim code took 110 s on the extracted core
+   Symptom: ``dc`` over the 64 codes in follower mode took 1.7 s a point at tt, and a step
+   of 5 mV on inp cost as much. Cause: every operating point of the whole circuit ends in
+   dynamic gmin stepping, even from the last solution, at about 220 iterations. Fix: the
+   model takes code 0, each bit alone and codes 31 and 63 as seven plus two operating points,
+   with ``noopiter``, which skips the Newton attempt that always fails (133 iterations a
+   point).
+
+The bits did not add up to 0.66 mV
+   Symptom: with weights taken from code 0 and each bit alone, code 63 read 31.10 mV against
+   31.76 mV simulated, and code 31 was 0.11 mV off, at tt on seed 1. Cause: the pair's bulk
+   transconductance follows its well, so the offset that a DAC current gives bends over the
+   64 mV of the range. Fix: the model fits a quadratic bend to the nine codes, and code 21,
+   left out of the fit, lands within 12 uV.
+
+The command's decks could not load the controller
+   Symptom: ``d_cosim failed to load simulation binary $ROOT/build/cosim/sar_ctrl.so`` in
+   the calibration run of the model bench. Cause: signoff spells out $ROOT in the files that a
+   deck includes, and ngspice does not. Fix: the model bench writes each file included from
+   $ROOT into its deck, with $ROOT spelled out.
+
+The noise spectrum was missing from the sweep deck
+   Symptom: ``no data saved for Noise analysis`` and then ``no such plot named noise1``.
+   Cause: a ``save`` of two nodes left nothing for the noise analysis, and after two
+   operating points the spectrum's plot is named noise2. Fix: no ``save`` in that deck, and
+   the noise analysis runs first.
+

@@ -325,20 +325,43 @@ def figures(record):
     return values, residuals
 
 
+def offset_groups(told):
+    """Offset at code 32 and each group's part of it, from the sweep deck alone."""
+    folder = Path(told["dir"])
+    slopes = kit_slopes(Path(told["header"]).read_text())
+    offsets = sweep_offsets(run(model_deck(told), "model_sweep", folder))
+    devices = device_dump((folder / "devices_model.txt").read_text(), folder / "devices_model.txt",
+                          ("delvto", "gm", "gmbs", "w", "l", "m"))
+    ratios, spreads, sigmas, _ = groups(devices, folder / "netlist_model.txt", ROOT / SCHEMATIC, slopes)
+    values = {"offset_code32_mv": offsets[equations.MID_CODE],
+              "offset_groups_mv": equations.offset_before_trim(list(zip(ratios, spreads))),
+              "offset_sigma_mv": equations.offset_sigma(list(zip(ratios, sigmas)))}
+    for name, ratio, spread, sigma in zip(parameters.GROUPS, ratios, spreads, sigmas):
+        values[f"offset_{name}_mv"] = equations.group_offset(ratio, spread)
+        values[f"ratio_{name}"] = ratio
+        values[f"sigma_{name}_mv"] = ratio * sigma
+    return values
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Yield model of the offset trim, with its own block decks")
     parser.add_argument("--record", help="figures from this parameter record, without simulating")
+    parser.add_argument("--offset-only", action="store_true",
+                        help="the offset at code 32 and its groups, from the sweep deck alone")
     args = parser.parse_args(argv)
     try:
-        if args.record:
-            record = parameters.read(args.record)
+        if args.offset_only:
+            values = offset_groups(signoff_environment())
         else:
-            told = signoff_environment()
-            record = measure(told)
-            parameters.write(record, Path(told["dir"]) / "model_parameters.json")
-        values, residuals = figures(record)
-        if not args.record:
-            np.savetxt(Path(told["dir"]) / "population.txt", residuals, fmt="%.5f")
+            if args.record:
+                record = parameters.read(args.record)
+            else:
+                told = signoff_environment()
+                record = measure(told)
+                parameters.write(record, Path(told["dir"]) / "model_parameters.json")
+            values, residuals = figures(record)
+            if not args.record:
+                np.savetxt(Path(told["dir"]) / "population.txt", residuals, fmt="%.5f")
     except (RecordError, SimulationError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
