@@ -42,21 +42,21 @@ def sweep_offsets(text):
     and CHECK_CODE come back by code."""
     found = {}
     for line in text.splitlines():
-        match_ = OFFSET.match(line)
-        if match_:
+        line_found = OFFSET.match(line)
+        if line_found:
             try:
-                found[match_.group(1)] = float(match_.group(2))
+                found[line_found.group(1)] = float(line_found.group(2))
             except ValueError:
                 raise RecordError(f"unreadable offset line {line.strip()!r}") from None
     labels = {f"vcode{bit}": 1 << bit for bit in range(equations.BITS - 1)}
     labels |= {f"vcode{equations.BITS - 1}": equations.MID_CODE, "code0": 0, "code31": 31, "code63": 63,
                f"code{parameters.CHECK_CODE}": parameters.CHECK_CODE, "half": "half"}
-    missing = [label for label in labels if label not in found]
+    missing = [label for label in [*labels, "code32"] if label not in found]
     if missing:
         raise RecordError(f"model_sweep printed no offset at {missing[0]}")
     offsets = {labels[label]: found[label] for label in labels}
-    if "code32" in found and abs(found["code32"] - offsets[equations.MID_CODE]) > 1e-3:
-        raise RecordError("model_sweep read two offsets at code 32")
+    if abs(found["code32"] - offsets[equations.MID_CODE]) > 0.01:
+        raise RecordError("model_sweep read two different offsets at code 32")
     offsets["half"] -= found["code32"]
     return offsets
 
@@ -105,15 +105,17 @@ def groups(devices, listing_path, schematic_path, slopes):
     found = match(schematic_devices(schematic_path), simulated,
                   [name for sides in GROUP_SIDES.values() for side in sides for name in side] + [TAIL])
 
-    def members(schematic_name):
-        keys = [key for key, _ in found[schematic_name]]
+    def members(*schematic_names):
+        """Simulated devices of the named schematic devices, each once. Devices that the
+        schematic puts in parallel (xm2 and xm5) match the same fingers."""
+        keys = {key for name in schematic_names for key, _ in found[name]}
         missing = [names[key] for key in keys if names[key] not in devices]
         if missing:
             raise RecordError(f"no operating point for {missing[0]}")
-        return [(names[key], devices[names[key]]) for key in keys]
+        return [(names[key], devices[names[key]]) for key in sorted(keys)]
 
-    pair = [values for side in GROUP_SIDES["pair"] for name in side for _, values in members(name)]
-    gmb = sum(values["gmbs"] for values in pair) / 2
+    pair = [members(*side) for side in GROUP_SIDES["pair"]]
+    gmb = sum(values["gmbs"] for side in pair for _, values in side) / 2
     if gmb <= 0:
         raise RecordError("the pair has no bulk transconductance")
 
@@ -123,18 +125,17 @@ def groups(devices, listing_path, schematic_path, slopes):
         variance = 0.0
         transconductance = []
         for side, sign in zip(sides, (1, -1)):
-            devices_ = [item for name in side for item in members(name)]
-            current.append(sign * sum(values["gm"] * values["delvto"] for _, values in devices_))
-            transconductance.append(sum(values["gm"] for _, values in devices_))
-            variance += sum((values["gm"] * device_sigma(name, values, slopes)) ** 2 for name, values in devices_)
+            side_devices = members(*side)
+            current.append(sign * sum(values["gm"] * values["delvto"] for _, values in side_devices))
+            transconductance.append(sum(values["gm"] for _, values in side_devices))
+            variance += sum((values["gm"] * device_sigma(name, values, slopes)) ** 2 for name, values in side_devices)
         gm = sum(transconductance) / 2
         ratios.append(gm / gmb)
         spreads.append(sum(current) / gm * 1e3)
         sigmas.append(np.sqrt(variance) / gm * 1e3)
 
     # A tail shift reaches the output only through the split of its current by the pair.
-    side_one = sum(values["gm"] for name in GROUP_SIDES["pair"][0] for _, values in members(name))
-    side_two = sum(values["gm"] for name in GROUP_SIDES["pair"][1] for _, values in members(name))
+    side_one, side_two = (sum(values["gm"] for _, values in side) for side in pair)
     tail = members(TAIL)
     gm_tail = sum(values["gm"] for _, values in tail)
     split = (side_one - side_two) / (side_one + side_two)
@@ -145,12 +146,23 @@ def groups(devices, listing_path, schematic_path, slopes):
     return ratios, spreads, sigmas, gmb
 
 
-def latch_sigma(devices, slopes):
+def latch_pair(devices):
     names = [name for name in devices if name.startswith(LATCH)]
     pair = [[name for name in names if name.split(".")[-2] == device] for device in LATCH_PAIR]
     if any(len(side) != 1 for side in pair):
         raise RecordError("the latch's input pair is not in the device dump")
-    return float(np.sqrt(sum(device_sigma(side[0], devices[side[0]], slopes) ** 2 for side in pair)) * 1e3)
+    return [side[0] for side in pair]
+
+
+def latch_sigma(devices, slopes):
+    return float(np.sqrt(sum(device_sigma(name, devices[name], slopes) ** 2 for name in latch_pair(devices))) * 1e3)
+
+
+def latch_spread(devices):
+    """Threshold shift of the ota_out device of the latch's pair against the vref device, which
+    moves the latch's threshold by as much."""
+    ota_side, vref_side = latch_pair(devices)
+    return (devices[ota_side]["delvto"] - devices[vref_side]["delvto"]) * 1e3
 
 
 def noise_sigma(path):
@@ -187,10 +199,10 @@ def ramp_threshold(text):
 def drift_offsets(text):
     found = {}
     for line in text.splitlines():
-        match_ = DRIFT.match(line)
-        if match_:
+        line_found = DRIFT.match(line)
+        if line_found:
             try:
-                found[match_.group(1)] = float(match_.group(2))
+                found[line_found.group(1)] = float(line_found.group(2))
             except ValueError:
                 raise RecordError(f"unreadable drift line {line.strip()!r}") from None
     if set(found) != {"0", "70"}:
@@ -229,6 +241,7 @@ def measure(told):
         "group_sigmas_mv": sigmas,
         "pair_gmb_s": gmb,
         "latch_sigma_mv": latch_sigma(devices, slopes),
+        "latch_spread_mv": latch_spread(devices),
     }
 
     # decision terms and drift at the code that the model holds
@@ -287,8 +300,10 @@ def figures(record):
     explained = equations.offset_before_trim(group_terms)
     sigma = equations.offset_sigma(list(zip(record["group_ratios"], record["group_sigmas_mv"])))
     gain = record["integration_gain"]
+    latch_mean = equations.latch_term(record["latch_threshold_mv"] - record["latch_spread_mv"],
+                                      record["reset_mv"], gain)
     residuals = equations.population(linear - explained, curve, record["half_step_mv"], sigma,
-                                     record["reset_mv"] / gain, record["latch_sigma_mv"] / gain,
+                                     latch_mean, record["latch_sigma_mv"] / gain,
                                      record["noise_mv"], POPULATION, POPULATION_SEED)
 
     fit_error = abs(table[parameters.CHECK_CODE] - record["check_offset_mv"])

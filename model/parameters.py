@@ -27,6 +27,7 @@ FIELDS = {
     "reset_mv": (float, "model_decision.sp, two integrations"),
     "latch_threshold_mv": (float, "model_decision.sp, forced ramp on ota_out"),
     "latch_sigma_mv": (float, "model_sweep.sp, show w l of the latch pair with the kit's slope"),
+    "latch_spread_mv": (float, "model_sweep.sp, show delvto of the latch pair"),
     "transistor_code": (int, "calibration.sp, held code"),
     "transistor_residual_mv": (float, "calibration.sp, residual_offset_mv"),
     "transistor_untrimmed_mv": (float, "calibration.sp, offset_untrimmed_mv"),

@@ -77,6 +77,12 @@ def test_sweep_with_a_missing_code_fails():
         bench.sweep_offsets(text)
 
 
+def test_sweep_with_two_offsets_at_code_32_fails():
+    text = (CASES / "model_sweep_log.txt").read_text().replace("offset_mv code32 -0.770642", "offset_mv code32 -0.9")
+    with pytest.raises(RecordError, match="two different offsets"):
+        bench.sweep_offsets(text)
+
+
 def test_ramp_threshold_between_the_last_low_and_first_high():
     assert bench.ramp_threshold((CASES / "model_decision_log.txt").read_text()) == pytest.approx(-8.985)
 
