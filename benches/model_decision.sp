@@ -9,13 +9,20 @@
 
 * TIMELINE
 * Two integrations of 1 us from a reset, at trial_code and then next_code, give the gain
-* from input offset to ota_out and the step that the rst edge leaves. From t_ramp, ota_out
-* is forced through 10 ohm in steps of 2 mV from vref - 24 mV while lclk fires once per
-* step, and the latch's threshold is read from the first step that sets cmp.
+* from input offset to ota_out - vref and what is left at zero offset. From t_force the code
+* is trial_code again and ota_out is driven through 300 kohm in steps of 2 mV from
+* vref - 24 mV, and lclk fires once a step from t_ramp. The OTA stays on, as in a real
+* compare, and shifts every step alike by its own current, so each level is read from the
+* node. A stiff drive would swallow the kick that the latch puts on ota_out and read its
+* threshold about 10 mV low at tt, and with the OTA off ota_out is lighter and the kick
+* larger. 300 kohm on about 300 fF holds the kick through the decision and settles each
+* step in the 0.3 us between decisions.
 .param t_settle=0.5u
 .param t_integrate=1u
-.param t_ramp={2*(t_settle + t_integrate) + 0.1u}
-.param t_period=0.2u
+.param t_force={2*(t_settle + t_integrate) + 0.1u}
+.param t_ramp={t_force + 1u}
+.param t_period=0.4u
+.param t_decide=0.1u
 .param ramp_start=-0.024
 .param ramp_step=0.002
 .param ramp_steps=25
@@ -53,23 +60,28 @@ vdone l_done 0 0
 vrst l_rst 0 pwl(0 {vdd} {t_settle} {vdd} {t_settle + 1n} 0
 + {t_settle + t_integrate} 0 {t_settle + t_integrate + 1n} {vdd}
 + {2*t_settle + t_integrate} {vdd} {2*t_settle + t_integrate + 1n} 0)
-vlclk l_lclk 0 pulse(0 {vdd} {t_ramp} 1n 1n {t_period/2} {t_period})
+vlclk l_lclk 0 pulse(0 {vdd} {t_ramp} 1n 1n {t_decide} {t_period})
 
-* CODE LINES, TRIAL CODE THEN NEXT CODE
+* CODE LINES, TRIAL CODE, NEXT CODE, TRIAL CODE
 .param t_next={t_settle + t_integrate + 0.1u}
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k + 1))}
-vcode0 l_code0 0 pwl(0 {vdd*bit(trial_code, 0)} {t_next} {vdd*bit(trial_code, 0)} {t_next + 1n} {vdd*bit(next_code, 0)})
-vcode1 l_code1 0 pwl(0 {vdd*bit(trial_code, 1)} {t_next} {vdd*bit(trial_code, 1)} {t_next + 1n} {vdd*bit(next_code, 1)})
-vcode2 l_code2 0 pwl(0 {vdd*bit(trial_code, 2)} {t_next} {vdd*bit(trial_code, 2)} {t_next + 1n} {vdd*bit(next_code, 2)})
-vcode3 l_code3 0 pwl(0 {vdd*bit(trial_code, 3)} {t_next} {vdd*bit(trial_code, 3)} {t_next + 1n} {vdd*bit(next_code, 3)})
-vcode4 l_code4 0 pwl(0 {vdd*bit(trial_code, 4)} {t_next} {vdd*bit(trial_code, 4)} {t_next + 1n} {vdd*bit(next_code, 4)})
-vcode5 l_code5 0 pwl(0 {vdd*bit(trial_code, 5)} {t_next} {vdd*bit(trial_code, 5)} {t_next + 1n} {vdd*bit(next_code, 5)})
+vcode0 l_code0 0 pwl(0 {vdd*bit(trial_code, 0)} {t_next} {vdd*bit(trial_code, 0)}
++ {t_next + 1n} {vdd*bit(next_code, 0)} {t_force} {vdd*bit(next_code, 0)} {t_force + 1n} {vdd*bit(trial_code, 0)})
+vcode1 l_code1 0 pwl(0 {vdd*bit(trial_code, 1)} {t_next} {vdd*bit(trial_code, 1)}
++ {t_next + 1n} {vdd*bit(next_code, 1)} {t_force} {vdd*bit(next_code, 1)} {t_force + 1n} {vdd*bit(trial_code, 1)})
+vcode2 l_code2 0 pwl(0 {vdd*bit(trial_code, 2)} {t_next} {vdd*bit(trial_code, 2)}
++ {t_next + 1n} {vdd*bit(next_code, 2)} {t_force} {vdd*bit(next_code, 2)} {t_force + 1n} {vdd*bit(trial_code, 2)})
+vcode3 l_code3 0 pwl(0 {vdd*bit(trial_code, 3)} {t_next} {vdd*bit(trial_code, 3)}
++ {t_next + 1n} {vdd*bit(next_code, 3)} {t_force} {vdd*bit(next_code, 3)} {t_force + 1n} {vdd*bit(trial_code, 3)})
+vcode4 l_code4 0 pwl(0 {vdd*bit(trial_code, 4)} {t_next} {vdd*bit(trial_code, 4)}
++ {t_next + 1n} {vdd*bit(next_code, 4)} {t_force} {vdd*bit(next_code, 4)} {t_force + 1n} {vdd*bit(trial_code, 4)})
+vcode5 l_code5 0 pwl(0 {vdd*bit(trial_code, 5)} {t_next} {vdd*bit(trial_code, 5)}
++ {t_next + 1n} {vdd*bit(next_code, 5)} {t_force} {vdd*bit(next_code, 5)} {t_force + 1n} {vdd*bit(trial_code, 5)})
 
 * FORCE ON OTA_OUT FOR THE LATCH
-* The force is a conductance of 0.1 S switched on at the ramp, so the integrations before it
-* see ota_out as the OTA and the latch leave it.
-bforce ota_out 0 i = (time > {t_ramp - 0.1u} ? 0.1 : 0) *
-+ (v(ota_out) - v(vref) - ramp_start - ramp_step*floor(max(time - t_ramp + 0.05u, 0)/t_period))
+* Each step starts as lclk falls, 0.3 us ahead of the next decision.
+bforce ota_out 0 i = (time > t_force ? 1/300k : 0) *
++ (v(ota_out) - v(vref) - ramp_start - ramp_step*floor(max(time - t_ramp + t_period - t_decide, 0)/t_period))
 
 * LOAD AND CIRCUIT
 xload out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
@@ -82,6 +94,7 @@ xdut vdd 0 inp out vref ibias clk en trim_en done
 .csparam t_settle={t_settle}
 .csparam t_integrate={t_integrate}
 .csparam t_ramp={t_ramp}
+.csparam t_decide={t_decide}
 .csparam t_period={t_period}
 .csparam ramp_start={ramp_start}
 .csparam ramp_step={ramp_step}
@@ -93,24 +106,22 @@ let stop = t_ramp + ramp_steps * t_period
 tran 5n $&stop
 
 * INTEGRATIONS
-let start_trial = t_settle - 10n
 let end_trial = t_settle + t_integrate
-let start_next = 2*t_settle + t_integrate - 10n
 let end_next = 2*(t_settle + t_integrate)
-meas tran trial_start find v(ota_out) at=$&start_trial
-meas tran trial_end find v(ota_out) at=$&end_trial
-meas tran next_start find v(ota_out) at=$&start_next
-meas tran next_end find v(ota_out) at=$&end_next
-let trial_rise = (trial_end - trial_start) * 1e3
-let next_rise = (next_end - next_start) * 1e3
-echo "trial_rise_mv = $&trial_rise"
-echo "next_rise_mv = $&next_rise"
+meas tran trial_out find v(ota_out) at=$&end_trial
+meas tran trial_ref find v(vref) at=$&end_trial
+meas tran next_out find v(ota_out) at=$&end_next
+meas tran next_ref find v(vref) at=$&end_next
+let trial_end = (trial_out - trial_ref) * 1e3
+let next_end = (next_out - next_ref) * 1e3
+echo "trial_end_mv = $&trial_end"
+echo "next_end_mv = $&next_end"
 
 * DECISIONS ALONG THE RAMP
 let half_vdd = vdd_level / 2
 let k = 0
 while k < ramp_steps
-  let read_time = t_ramp + k * t_period + t_period/2 - 10n
+  let read_time = t_ramp + k * t_period + t_decide - 10n
   meas tran decision find v(xdut.cmp) at=$&read_time
   meas tran forced find v(ota_out) at=$&read_time
   meas tran reference find v(vref) at=$&read_time
@@ -121,7 +132,7 @@ while k < ramp_steps
 end
 
 * OFFSET AT TRIAL_CODE, 0 AND 70 C
-* Follower mode with the half unit out, as in model_sweep.sp. The code lines and lclk keep
+* Follower mode with the half unit out, as in model_sweep.sp. The code lines and lclk take
 * their levels at time zero, and the force is off there.
 alter vcal dc = 0
 alter vhalf dc = 0

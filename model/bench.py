@@ -251,12 +251,12 @@ def measure(told):
     trial = int(equations.search(linear, record["half_step_mv"], bend_per_mv=curve))
     following = trial + 1 if trial < equations.CODES - 1 else trial - 1
     text = run(decision_deck(told, trial, following), "model_decision", folder)
-    rises = log_values(text, ("trial_rise_mv", "next_rise_mv"))
-    gain = equations.integration_gain(rises["trial_rise_mv"], rises["next_rise_mv"], table[trial], table[following])
+    ends = log_values(text, ("trial_end_mv", "next_end_mv"))
+    gain = equations.integration_gain(ends["trial_end_mv"], ends["next_end_mv"], table[trial], table[following])
     if gain <= 0:
         raise RecordError(f"the integration gain came out at {gain:.3g}")
     record["integration_gain"] = gain
-    record["reset_mv"] = equations.reset_error(rises["trial_rise_mv"], gain, table[trial], record["half_step_mv"])
+    record["reset_mv"] = equations.reset_error(ends["trial_end_mv"], gain, table[trial], record["half_step_mv"])
     record["latch_threshold_mv"] = ramp_threshold(text)
     record["drift_code"] = trial
     record["drift_offsets_mv"] = drift_offsets(text)

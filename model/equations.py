@@ -124,17 +124,18 @@ def residual(linear_mv, code, base_mv=0.0, bend_per_mv=0.0):
 
 # DECISION TERMS
 
-def integration_gain(trial_rise_mv, next_rise_mv, trial_offset_mv, next_offset_mv):
-    """Gain from input offset to the rise of ota_out over one integration, from two
+def integration_gain(trial_end_mv, next_end_mv, trial_offset_mv, next_offset_mv):
+    """Gain from input offset to ota_out - vref at the end of one integration, from two
     integrations one code apart."""
     if trial_offset_mv == next_offset_mv:
         raise ValueError("the two integrations have the same offset")
-    return (next_rise_mv - trial_rise_mv) / (next_offset_mv - trial_offset_mv)
+    return (next_end_mv - trial_end_mv) / (next_offset_mv - trial_offset_mv)
 
 
-def reset_error(trial_rise_mv, gain, trial_offset_mv, half_step_mv):
-    """Step that the rst edge leaves on ota_out, the part of the rise that no offset explains."""
-    return trial_rise_mv - gain * (trial_offset_mv + half_step_mv)
+def reset_error(trial_end_mv, gain, trial_offset_mv, half_step_mv):
+    """What ota_out - vref holds at the end of an integration that no input offset explains:
+    the step that the rst edge leaves and where the reset left ota_out."""
+    return trial_end_mv - gain * (trial_offset_mv + half_step_mv)
 
 
 def latch_term(threshold_mv, reset_mv, gain):

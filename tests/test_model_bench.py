@@ -112,8 +112,8 @@ def test_drift_without_70c_fails():
 
 
 def test_log_values_missing_name_fails():
-    with pytest.raises(RecordError, match="no next_rise_mv"):
-        netlist.log_values("trial_rise_mv = 1.0\n", ("trial_rise_mv", "next_rise_mv"))
+    with pytest.raises(RecordError, match="no next_end_mv"):
+        netlist.log_values("trial_end_mv = 1.0\n", ("trial_end_mv", "next_end_mv"))
 
 
 def test_log_errors_found():
