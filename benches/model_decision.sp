@@ -13,10 +13,8 @@
 * is trial_code again and ota_out is driven through 300 kohm in steps of 2 mV from
 * vref - 24 mV, and lclk fires once a step from t_ramp. The OTA stays on, as in a real
 * compare, and shifts every step alike by its own current, so each level is read from the
-* node. A stiff drive would swallow the kick that the latch puts on ota_out and read its
-* threshold about 10 mV low at tt, and with the OTA off ota_out is lighter and the kick
-* larger. 300 kohm on about 300 fF holds the kick through the decision and settles each
-* step in the 0.3 us between decisions.
+* node. 300 kohm on about 300 fF leaves ota_out free during the latch's kick and settles
+* each step in the 0.3 us between decisions.
 .param t_settle=0.5u
 .param t_integrate=1u
 .param t_force={2*(t_settle + t_integrate) + 0.1u}
@@ -121,10 +119,11 @@ echo "next_end_mv = $&next_end"
 let half_vdd = vdd_level / 2
 let k = 0
 while k < ramp_steps
+  let level_time = t_ramp + k * t_period - 5n
   let read_time = t_ramp + k * t_period + t_decide - 10n
   meas tran decision find v(xdut.cmp) at=$&read_time
-  meas tran forced find v(ota_out) at=$&read_time
-  meas tran reference find v(vref) at=$&read_time
+  meas tran forced find v(ota_out) at=$&level_time
+  meas tran reference find v(vref) at=$&level_time
   let level = (forced - reference) * 1e3
   let high = decision gt half_vdd
   echo "ramp_decision $&k $&level $&high"

@@ -468,3 +468,76 @@ the sample sigma.
   quantization term grows to ±0.67 mV against ±0.6 mV. The residual budget then sums to
   about 1.5 mV, within ±2 mV.
 - The trim range at ss_cold is 27.3 mV on its worst seed, just above the 27 mV target.
+
+The yield model
+---------------
+
+The model predicts the residual offset of a part from the parameters of its own circuit at
+one corner, and a population of 100,000 parts from those parameters with mismatch drawn by
+the model. Its bench, ``model`` in signoff/drosa.toml, runs three decks on one netlist and
+one mismatch draw:
+
+- ``benches/calibration.sp`` as it stands, for the held code and the residual on transistors.
+- ``benches/model_sweep.sp``: .noise of the follower at code 32, the operating point at code
+  32 with a dump of every device's gm, gmbs and threshold shift (``delvto``), the half step,
+  and the offset at codes 0, 1, 2, 4, 8, 16, 32, 31, 63 and 21.
+- ``benches/model_decision.sp``: two integrations of 1 us at the code that the model holds
+  and the next one, a ramp of the latch's input through 300 kohm, and the offset at that
+  code at 0 and 70 C.
+
+Both model decks replace the controller and its bridges by sources on the control lines and
+keep every other line of drosa and drosa_analog, and the calibration deck's top level
+(xclk, xload, xdut), in its order. The kit draws a device's mismatch in the order in which
+the instances are expanded, so this keeps every draw. The project row
+``model_same_draws`` holds the largest difference of ``delvto`` between the model's deck
+and the calibration run, over every device of the four blocks, at zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 34
+
+   * - Term
+     - Equation (model/equations.py)
+     - Source
+   * - Offset before trim
+     - Sum over the pair, the folding sinks, the cascode mirror and the tail of the group's
+       threshold spread times its gm over the pair's gmb. The tail enters through the split
+       of its current by the pair.
+     - model_sweep.sp, dump at code 32
+   * - Offset at each code
+     - Offset at code 0 plus the weight of each set bit, bent by a quadratic term because
+       the pair's gmb follows its well
+     - model_sweep.sp, nine codes fitted, code 21 checks the fit
+   * - Trim step, range, DNL
+     - Span from code 0 to 63 over 63, the shorter span from code 32, each step against the
+       mean
+     - the same fit
+   * - Decision
+     - Sign of the offset at the trial code plus the half step plus (what ota_out - vref
+       holds at zero offset - latch threshold) over the integration gain, plus noise
+     - model_sweep.sp (half step), model_decision.sp (the rest)
+   * - Noise
+     - .noise density of the follower at code 32 referred to inp, weighted by the sinc
+       squared of the 1 us integration from 1/24 us up, and kT/C of the reset over the
+       integration gain
+     - model_sweep.sp
+   * - Residual
+     - Offset at the held code with the half step gone
+     - model_sweep.sp
+   * - Drift
+     - Offset at the held code at 70 C minus 0 C, over 70 C
+     - model_decision.sp
+
+What the model estimates rather than simulates:
+
+- The noise is an estimate from .noise of the follower, because ngspice has no periodic
+  noise analysis and its devices are silent in transient.
+- The latch's own noise is left out. It has no operating point during a decision that .noise
+  could use. Divided by an integration gain of 60 to 90, a latch noise of 1 mV rms would
+  add 11 to 17 uV.
+- The population keeps the run's own DAC transfer (steps, DNL and bend) for every part, and
+  draws the offset before trim from the kit's mismatch slopes, the latch's input pair the
+  same way, and fresh noise at each compare. Mismatch of the DAC between parts is not in it.
+- The latch threshold comes from a ramp through 300 kohm on ota_out with the OTA on, each
+  level read just before lclk rises.
+- Drift is taken at the code that the model holds before the decision terms are known.

@@ -229,3 +229,20 @@ The noise spectrum was missing from the sweep deck
    operating points the spectrum's plot is named noise2. Fix: no ``save`` in that deck, and
    the noise analysis runs first.
 
+The model held code 32 at ff_hot where the transistors held 31
+   Symptom: on the nominal circuit at ff_hot the offset at code 32 (0.602 mV) sits at the
+   half step (-0.580 mV), and the model decided the first bit the other way, for an
+   agreement of 0.99 step. Cause: the decision deck took the rise of ota_out over each
+   integration and left out where the reset had left ota_out against vref, which read as a
+   reset step of -24 mV. Fix: the deck reads ota_out - vref at the end of each integration.
+   The model then holds 31, as the transistors do, and the step left at zero offset reads
+   -9.1 mV at ff_hot and 0.0 mV at tt.
+
+The latch threshold read 10 mV low
+   Symptom: with the decision deck's ramp, the model held one code below the transistors on
+   seeds 2 and 3 at ff_hot (agreement 0.99 and 1.003 steps), and the threshold read -11 mV
+   at tt on the nominal circuit. Cause: each level of the ramp was read 90 ns after lclk
+   rose, once the latch's kick had moved ota_out by about 10 mV. Fix: each level is read
+   5 ns before lclk rises. Seed 2 at ff_hot then reads +4.5 mV in place of -6.2 mV and holds
+   the transistors' code.
+

@@ -93,7 +93,7 @@ make check   # what CI runs: build, pytest, signoff run on each configuration, t
 
 `make` builds the xschem netlists under build/xschem, the Verilator model of sar_ctrl for d_cosim under build/cosim, and the core's layout under build/layout (Magic runs layout/drosa_core.tcl, which places the parts drawn by the other scripts in layout/). `make layout-plot` renders doc/drosa_core_layout.png with KLayout's Python module ($PYTHON_EXE). `make check` also makes a Python environment in build/venv from requirements.txt. `.ci/run` installs the system packages and calls `make check`. The design review decks run at tt with `make design-review`.
 
-Two longer runs stay outside CI and are recorded in doc/design_review.rst. `make crossings` runs each block's shortest bench and the calibration, loop, follower and wells decks at the four crossings of the ranges (benches/crossings.toml). `make review-mismatch` runs the latch offset and trim-step decks on seeds 1 to 10 at every corner, and the kit's mult check (benches/review_mismatch.toml).
+Three longer runs stay outside CI and are recorded in doc/design_review.rst. `make crossings` runs each block's shortest bench and the calibration, loop, follower and wells decks at the four crossings of the ranges (benches/crossings.toml). `make review-mismatch` runs the latch offset and trim-step decks on seeds 1 to 10 at every corner, the offset before trim by group on seeds 1 to 10 at tt, and the kit's mult check (benches/review_mismatch.toml). `make records` runs the model bench on 30 seeds and the nominal circuit at each corner and writes the transistors' residuals, the model's population and their spreads to build/records (seeds_CORNER.csv, population_CORNER.csv, residual_spread.csv). It takes about 6 core-hours.
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with d_cosim, xschem, Verilator, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT. There are two configurations: signoff/drosa.toml holds every row of the specification, with the extracted core and the other blocks on their schematics, and signoff/drosa_core.toml holds the drawn core's DRC, LVS and unity-gain frequency on its extracted layout. Only a last line of SIGNOFF PASS from `signoff run` on each is signed off. Until then the run ends in SIGNOFF OPEN when every miss stands in signoff/pending, and CI passes on that, while SIGNOFF FAIL or ERROR fails CI.
 
