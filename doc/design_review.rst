@@ -541,3 +541,114 @@ What the model estimates rather than simulates:
 - The latch threshold comes from a ramp through 300 kohm on ota_out with the OTA on, each
   level read just before lclk rises.
 - Drift is taken at the code that the model holds before the decision terms are known.
+
+Results of the model
+~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/drosa.toml model --corner tt,ss_cold,ff_hot --samples 5 -j 2``, the
+nominal circuit and seeds 1 to 5 at each corner, extracted core with the other blocks on
+their schematics. After the latch ramp was fixed, the decision deck alone was run again in
+the same run folders; the sweep deck and the calibration deck had not changed. Figures are
+from the model unless they name the transistors. Ranges are over seeds 1 to 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Agreement, worst of 5 seeds, steps
+     - 0.0096
+     - 0.0108
+     - 0.0089
+   * - Held codes equal, model and transistors
+     - 5 of 5
+     - 5 of 5
+     - 5 of 5
+   * - Largest delvto difference between the runs, uV
+     - 0
+     - 0
+     - 0
+   * - Trim step, mV
+     - 0.978 to 1.070
+     - 0.894 to 0.990
+     - 1.118 to 1.209
+   * - Trim range, mV
+     - 30.6 to 33.4
+     - 28.0 to 31.0
+     - 34.9 to 37.8
+   * - Drift with the code held, uV/C
+     - 0.85 to 3.69
+     - 0.71 to 4.02
+     - 1.95 to 11.7
+   * - Residual 3 sigma of 100,000 parts, mV
+     - 0.88 to 0.96
+     - 0.80 to 0.89
+     - 1.00 to 1.09
+   * - Offset before trim, sigma from the groups, mV
+     - 3.15 to 3.26
+     - 2.93 to 3.07
+     - 3.45 to 3.57
+   * - Decision noise, uV rms
+     - 66 to 70
+     - 59 to 63
+     - 79 to 84
+   * - Integration gain
+     - 86 to 92
+     - 88 to 101
+     - 78 to 83
+   * - Fit of the transfer at code 21, uV
+     - 10 to 13
+     - 10 to 13
+     - 11 to 14
+
+- Every seed holds the transistors' code, and the residuals agree within 11 uV.
+- On the nominal circuit at ff_hot the offset at code 32 lies 22 uV above the half step.
+  The transistors clear the first bit and hold 31, the model keeps it and holds 32, and the
+  residuals differ by 0.99 step. The model's decision terms are not known to 22 uV. The
+  row takes the seeds, so this run does not count in it.
+- The group sum follows the offset at code 32 within 0.65 mV at tt, and within 1.7 mV at
+  ss_cold. At ff_hot one seed is 3.5 mV off, which we have not explained.
+- Each run takes about 4.5 minutes at ss_cold, of which the calibration deck takes 3.0,
+  the decision deck 1.3 and the sweep deck 0.3. The 18 runs took 38 minutes at two at a
+  time, about 75 core-minutes. CI as a whole has not been run with the bench.
+
+``python3 -m model.records`` on the same runs (5 seeds, not the 30 of ``make records``,
+which has not been run) gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Transistors, mean and 3 sigma, mV
+     - Model population, mean and 3 sigma, mV
+     - Worst transistor residual, mV
+   * - tt
+     - 0.03, 0.71
+     - -0.03, 0.91
+     - -0.41
+   * - ss_cold
+     - -0.15, 0.34
+     - -0.02, 0.84
+     - -0.31
+   * - ff_hot
+     - 0.05, 1.40
+     - 0.05, 1.05
+     - 0.60
+
+Five seeds are too few to compare spreads. They are printed to show that the record is made.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``reset_switch_phase`` drives the reset switch's inverter chain from cal in place of rst, so
+ota_out is held at vref through every integration. On a patched copy, ``signoff sim
+signoff/drosa.toml calibration --corner tt --samples 3`` read residuals from -4.22 to
+3.36 mV on seeds 1 to 3, two of them outside ±2 mV, so function_tt fails; the nominal run
+read -2.90 mV at code 29. The model's parameters do not absorb it. On the same copy the
+model bench stops at tt because the latch ramp, which the closed reset switch holds near
+vref, never crosses the threshold, so no agreement figure is printed and the model's rows
+fail with it.

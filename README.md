@@ -60,11 +60,22 @@ Figures from spec/table.md of the sign-off run `signoff run signoff/drosa.toml` 
 
 The drawn core has its own configuration, `signoff run signoff/drosa_core.toml`, which ends in SIGNOFF PASS in the same run: DRC clean in Magic and in the kit's KLayout deck, LVS matched (551 devices, 18 ports), unity_gain_frequency 1.15 to 1.48 MHz on the extracted core at tt, ss_cold and ff_hot, and its layout fault caught. The layout is drawn in doc/drosa_core_layout.png: the trim DAC array at the bottom, the pair's four ABBA wells in the middle and the folded branches on top. doc/design_review.rst gives the matching, the extracted loads and what the drawing leaves open, and the crossings on the extracted core, where every row is met too (`make crossings`).
 
-The offset before trim reads 6.9 mV (3 sigma) where the schematic gave 14.4 mV. The loop deck at tt on seeds 1 to 10 gives a spread of ota_out of 1.6 mV (sigma) extracted and 1.9 mV on the schematic, so the two views of the OTA agree. The schematic's calibration deck read 4.3 mV on the same seeds, with one seed at -10.2 mV, and that difference is not explained yet.
+The offset before trim reads 6.9 mV (3 sigma) where the schematic gave 14.4 mV. Both views have the same expected spread. The yield model's sum over the OTA's matched groups, with the kit's mismatch slopes, gives a sigma of 3.1 to 3.4 mV on the schematic and 3.1 to 3.3 mV extracted at tt, most of it from the pair, whose threshold spread reaches the input multiplied by gm/gmb, about 3.7. The two netlists draw different numbers for the same seed, and in nine cases of ten a sample sigma of ten seeds lies between 0.6 and 1.4 times the true one, which covers the 1.96 mV extracted and the 4.33 mV on the schematic. On the schematic's seed 4, at -10.2 mV, the pair gives -7.5 mV (2.6 sigma of its own term), the mirror -2.1 mV and the sinks -1.4 mV (`offset_groups` of benches/review_mismatch.toml, `--schematic`, tt, seeds 1 to 10). The loop deck's 1.6 and 1.9 mV sit low for a sigma of 3.2 mV, and we have not looked into them.
 
 CI ran 19 minutes on 8 cores (`.ci/run`, clean clone), of which 16 minutes are the rows of drosa.toml. One calibration at ss_cold takes 3.0 minutes on the extracted core against 0.8 minutes on the schematic.
 
-The model's rows and the controller's bench, reset test and flow rows stand open in signoff/pending with their reasons.
+The yield model (doc/design_review.rst, The yield model) predicts each seed's held code and residual from block decks on the same netlist and draw. On seeds 1 to 5 at every corner it holds the transistors' code and agrees within 0.011 step, against the 1 step of the specification (`signoff sim signoff/drosa.toml model --corner tt,ss_cold,ff_hot --samples 5`, extracted core, decision deck rerun after its last fix). Its figures over 100,000 parts, from the model:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trim step, mV | 0.98 to 1.07 | 0.89 to 0.99 | 1.12 to 1.21 |
+| Trim range, mV | 30.6 to 33.4 | 28.0 to 31.0 | 34.9 to 37.8 |
+| Drift with the code held, uV/C | 0.8 to 3.7 | 0.7 to 4.0 | 1.9 to 11.7 |
+| Residual, 3 sigma, mV | 0.88 to 0.96 | 0.80 to 0.89 | 1.00 to 1.09 |
+
+One model run takes about 4.5 minutes at ss_cold, so the bench adds about 75 core-minutes to CI, which has not been run as a whole since.
+
+The controller's bench, reset test and flow rows stand open in signoff/pending with their reasons.
 
 ## Ports
 
