@@ -3,7 +3,7 @@ import math
 import os
 
 from measure.record import RecordError
-from model.equations import BITS, CODES
+from model.equations import CODES
 
 SWEEP_CODES = (32, 0, 1, 2, 4, 8, 16, 31, 63)
 CHECK_CODE = 21
