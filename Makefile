@@ -13,7 +13,7 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim layout layout-plot venv run check test signoff design-review \
         trim-step dac-settle decision-threshold loop-breaks crossings review-mismatch \
-        records dac-transfer thd-sweep plots clean \
+        records dac-transfer thd-sweep residual-records plots clean \
         sar-bench sar-reset sar-flow hold controller-power
 
 all: netlists cosim layout sar-bench
@@ -134,9 +134,10 @@ crossings: all venv
 
 # MISMATCH SPREADS OF THE REVIEW DECKS, OUTSIDE CI
 # Seeds and corners come from the rows of the configuration: 10 seeds at tt, ss_cold and
-# ff_hot for the latch and the trim step, 60 seeds at tt for the mult check.
-review-mismatch: all
-	signoff sim benches/review_mismatch.toml latch_offset trim_step mult_spread \
+# ff_hot for the latch and the trim step, 60 seeds at tt for the mult check, 10 seeds at tt
+# for the offset by group.
+review-mismatch: all venv
+	signoff sim benches/review_mismatch.toml latch_offset trim_step mult_spread offset_groups \
 	  -j $(JOBS) --out build/signoff/review_mismatch
 
 # RECORDS AND PLOTS, OUTSIDE CI
@@ -169,7 +170,7 @@ $(RECORDS)/calibration_trace.sp: benches/calibration.sp
 	@grep -q 'save v(out).*xdut.xanalog.ota_out' $@ && grep -q '^wrdata calibration_trace.txt' $@ \
 	  || { echo "$@: no 'save v(out)' or 'tran' line in $<" >&2; rm -f $@; exit 1; }
 
-records: dac-transfer thd-sweep
+records: dac-transfer thd-sweep residual-records
 
 dac-transfer: all venv $(RECORDS)/trim_transfer.sp
 	$(RECORD_SIM) trim_transfer --corner $(RECORD_CORNERS) --samples 0 -j $(JOBS) --out $(RUNS)/dac_transfer
@@ -213,6 +214,17 @@ plots: layout-plot venv $(CALIBRATION_RECORD) $(SPECTRUM_RECORD) $(LOOP_EXTRACTE
 	python3 -m doc.plots.loop $(LOOP_SCHEMATIC) $(LOOP_EXTRACTED) doc/loop_gain.png
 	python3 -m doc.plots.spectrum $(SPECTRUM_RECORD) doc/follower_spectrum.png
 	python3 -m doc.plots.histogram $(RECORDS) $(PLOT_CORNERS) doc/residual_histogram.png
+
+# RESIDUAL SPREAD AGAINST THE MODEL, OUTSIDE CI
+# Each seed is one run of the model bench, which holds a whole calibration on transistors,
+# so 30 seeds and the nominal run at three corners take about 6 core-hours. The records go
+# to build/records: seeds_CORNER.csv, population_CORNER.csv and residual_spread.csv.
+RECORD_SEEDS ?= 30
+
+residual-records: all venv
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples $(RECORD_SEEDS) \
+	  -j $(JOBS) --out build/signoff/records
+	python3 -m model.records build/signoff/records build/records
 
 # CI
 test: venv

@@ -633,3 +633,187 @@ buffer that it drives in the whole circuit.
 done rose 33.2 us after en. The power row of the whole circuit is measured with the
 controller in d_cosim, so it does not hold these figures. The run took 13.5 minutes on one
 core after the flow.
+
+The yield model
+---------------
+
+The model predicts the residual offset of a part from the parameters of its own circuit at
+one corner, and a population of 100,000 parts from those parameters with mismatch drawn by
+the model. Its bench, ``model`` in signoff/drosa.toml, runs three decks on one netlist and
+one mismatch draw:
+
+- ``benches/calibration.sp`` as it stands, for the held code and the residual on transistors.
+- ``benches/model_sweep.sp``: .noise of the follower at code 32, the operating point at code
+  32 with a dump of every device's gm, gmbs and threshold shift (``delvto``), the half step,
+  and the offset at codes 0, 1, 2, 4, 8, 16, 32, 31, 63 and 21.
+- ``benches/model_decision.sp``: two integrations of 1 us at the code that the model holds
+  and the next one, a ramp of the latch's input through 300 kohm, and the offset at that
+  code at 0 and 70 C.
+
+Both model decks replace the controller and its bridges by sources on the control lines and
+keep every other line of drosa and drosa_analog, and the calibration deck's top level
+(xclk, xload, xdut), in its order. The kit draws a device's mismatch in the order in which
+the instances are expanded, so this keeps every draw. The project row
+``model_same_draws`` holds the largest difference of ``delvto`` between the model's deck
+and the calibration run, over every device of the four blocks, at zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 34
+
+   * - Term
+     - Equation (model/equations.py)
+     - Source
+   * - Offset before trim
+     - Sum over the pair, the folding sinks, the cascode mirror and the tail of the group's
+       threshold spread times its gm over the pair's gmb. The tail enters through the split
+       of its current by the pair.
+     - model_sweep.sp, dump at code 32
+   * - Offset at each code
+     - Offset at code 0 plus the weight of each set bit, bent by a quadratic term because
+       the pair's gmb follows its well
+     - model_sweep.sp, nine codes fitted, code 21 checks the fit
+   * - Trim step, range, DNL
+     - Span from code 0 to 63 over 63, the shorter span from code 32, each step against the
+       mean
+     - the same fit
+   * - Decision
+     - Sign of the offset at the trial code plus the half step plus (what ota_out - vref
+       holds at zero offset - latch threshold) over the integration gain, plus noise
+     - model_sweep.sp (half step), model_decision.sp (the rest)
+   * - Noise
+     - .noise density of the follower at code 32 referred to inp, weighted by the sinc
+       squared of the 1 us integration from 1/24 us up, and kT/C of the reset over the
+       integration gain
+     - model_sweep.sp
+   * - Residual
+     - Offset at the held code with the half step gone
+     - model_sweep.sp
+   * - Drift
+     - Offset at the held code at 70 C minus 0 C, over 70 C
+     - model_decision.sp
+
+What the model estimates rather than simulates:
+
+- The noise is an estimate from .noise of the follower, because ngspice has no periodic
+  noise analysis and its devices are silent in transient.
+- The latch's own noise is left out. It has no operating point during a decision that .noise
+  could use. Divided by an integration gain of 60 to 90, a latch noise of 1 mV rms would
+  add 11 to 17 uV.
+- The population keeps the run's own DAC transfer (steps, DNL and bend) for every part, and
+  draws the offset before trim from the kit's mismatch slopes, the latch's input pair the
+  same way, and fresh noise at each compare. Mismatch of the DAC between parts is not in it.
+- The latch threshold comes from a ramp through 300 kohm on ota_out with the OTA on, each
+  level read just before lclk rises.
+- Drift is taken at the code that the model holds before the decision terms are known.
+
+Results of the model
+~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/drosa.toml model --corner tt,ss_cold,ff_hot --samples 5 -j 2``, the
+nominal circuit and seeds 1 to 5 at each corner, extracted core with the other blocks on
+their schematics. After the latch ramp was fixed, the decision deck alone was run again in
+the same run folders; the sweep deck and the calibration deck had not changed. Figures are
+from the model unless they name the transistors. Ranges are over seeds 1 to 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Agreement, worst of 5 seeds, steps
+     - 0.0096
+     - 0.0108
+     - 0.0089
+   * - Held codes equal, model and transistors
+     - 5 of 5
+     - 5 of 5
+     - 5 of 5
+   * - Largest delvto difference between the runs, uV
+     - 0
+     - 0
+     - 0
+   * - Trim step, mV
+     - 0.978 to 1.070
+     - 0.894 to 0.990
+     - 1.118 to 1.209
+   * - Trim range, mV
+     - 30.6 to 33.4
+     - 28.0 to 31.0
+     - 34.9 to 37.8
+   * - Drift with the code held, uV/C
+     - 0.85 to 3.69
+     - 0.71 to 4.02
+     - 1.95 to 11.7
+   * - Residual 3 sigma of 100,000 parts, mV
+     - 0.88 to 0.96
+     - 0.80 to 0.89
+     - 1.00 to 1.09
+   * - Offset before trim, sigma from the groups, mV
+     - 3.15 to 3.26
+     - 2.93 to 3.07
+     - 3.45 to 3.57
+   * - Decision noise, uV rms
+     - 66 to 70
+     - 59 to 63
+     - 79 to 84
+   * - Integration gain
+     - 86 to 92
+     - 88 to 101
+     - 78 to 83
+   * - Fit of the transfer at code 21, uV
+     - 10 to 13
+     - 10 to 13
+     - 11 to 14
+
+- Every seed holds the transistors' code, and the residuals agree within 11 uV.
+- On the nominal circuit at ff_hot the offset at code 32 lies 22 uV above the half step.
+  The transistors clear the first bit and hold 31, the model keeps it and holds 32, and the
+  residuals differ by 0.99 step. The model's decision terms are not known to 22 uV. The
+  row takes the seeds, so this run does not count in it.
+- The group sum follows the offset at code 32 within 0.65 mV at tt, and within 1.7 mV at
+  ss_cold. At ff_hot one seed is 3.5 mV off, which we have not explained.
+- Each run takes about 4.5 minutes at ss_cold, of which the calibration deck takes 3.0,
+  the decision deck 1.3 and the sweep deck 0.3. The 18 runs took 38 minutes at two at a
+  time, about 75 core-minutes. CI as a whole has not been run with the bench.
+
+``python3 -m model.records`` on the same runs (5 seeds, not the 30 of ``make records``,
+which has not been run) gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Transistors, mean and 3 sigma, mV
+     - Model population, mean and 3 sigma, mV
+     - Worst transistor residual, mV
+   * - tt
+     - 0.03, 0.71
+     - -0.03, 0.91
+     - -0.41
+   * - ss_cold
+     - -0.15, 0.34
+     - -0.02, 0.84
+     - -0.31
+   * - ff_hot
+     - 0.05, 1.40
+     - 0.05, 1.05
+     - 0.60
+
+Five seeds are too few to compare spreads. They are printed to show that the record is made.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``reset_switch_phase`` drives the reset switch's inverter chain from cal in place of rst, so
+ota_out is held at vref through every integration. On a patched copy, ``signoff sim
+signoff/drosa.toml calibration --corner tt --samples 3`` read residuals from -4.22 to
+3.36 mV on seeds 1 to 3, two of them outside ±2 mV, so function_tt fails; the nominal run
+read -2.90 mV at code 29. The model's parameters do not absorb it. On the same copy the
+model bench stops at tt because the latch ramp, which the closed reset switch holds near
+vref, never crosses the threshold, so no agreement figure is printed and the model's rows
+fail with it.

@@ -60,7 +60,7 @@ Figures from spec/table.md of the sign-off run `signoff run signoff/drosa.toml` 
 
 The drawn core has its own configuration, `signoff run signoff/drosa_core.toml`, which ends in SIGNOFF PASS in the same run: DRC clean in Magic and in the kit's KLayout deck, LVS matched (551 devices, 18 ports), unity_gain_frequency 1.15 to 1.48 MHz on the extracted core at tt, ss_cold and ff_hot, and its layout fault caught. The layout is drawn in doc/drosa_core_layout.png: the trim DAC array at the bottom, the pair's four ABBA wells in the middle and the folded branches on top. doc/design_review.rst gives the matching, the extracted loads and what the drawing leaves open, and the crossings on the extracted core, where every row is met too (`make crossings`).
 
-The offset before trim reads 6.9 mV (3 sigma) where the schematic gave 14.4 mV. The loop deck at tt on seeds 1 to 10 gives a spread of ota_out of 1.6 mV (sigma) extracted and 1.9 mV on the schematic, so the two views of the OTA agree. The schematic's calibration deck read 4.3 mV on the same seeds, with one seed at -10.2 mV, and that difference is not explained yet.
+The offset before trim reads 6.9 mV (3 sigma) where the schematic gave 14.4 mV. Both views have the same expected spread. The yield model's sum over the OTA's matched groups, with the kit's mismatch slopes, gives a sigma of 3.1 to 3.4 mV on the schematic and 3.1 to 3.3 mV extracted at tt, most of it from the pair, whose threshold spread reaches the input multiplied by gm/gmb, about 3.7. The two netlists draw different numbers for the same seed, and in nine cases of ten a sample sigma of ten seeds lies between 0.6 and 1.4 times the true one, which covers the 1.96 mV extracted and the 4.33 mV on the schematic. On the schematic's seed 4, at -10.2 mV, the pair gives -7.5 mV (2.6 sigma of its own term), the mirror -2.1 mV and the sinks -1.4 mV (`offset_groups` of benches/review_mismatch.toml, `--schematic`, tt, seeds 1 to 10). The loop deck's 1.6 and 1.9 mV sit low for a sigma of 3.2 mV, and we have not looked into them.
 
 CI ran 19 minutes on 8 cores (`.ci/run`, clean clone), of which 16 minutes are the rows of drosa.toml. One calibration at ss_cold takes 3.0 minutes on the extracted core against 0.8 minutes on the schematic. The controller's benches came later and have not been timed in a whole run: the flow takes 1 min 46 s on one core under `signoff sim`, and the bench and the reset test a few seconds.
 
@@ -77,7 +77,16 @@ The controller's rows were run one bench at a time with `signoff sim signoff/dro
 
 The flow times the controller on the kit's lowest Liberty views (ss at -40 C and 1.28 V, ff at -40 C and 1.56 V), since none is made for the 1.14 to 1.32 V rail. `make hold` checks the shortest routed path on the kit cells' transistors at ss_cold and ff_hot with seeds 1 to 10: the worst hold margin is 0.499 ns, at ff_hot. doc/design_review.rst (section The controller) has the cases of the bench, the hold run and the controller's power.
 
-The model's rows stand open in signoff/pending with their reasons.
+The yield model (doc/design_review.rst, The yield model) predicts each seed's held code and residual from block decks on the same netlist and draw. On seeds 1 to 5 at every corner it holds the transistors' code and agrees within 0.011 step, against the 1 step of the specification (`signoff sim signoff/drosa.toml model --corner tt,ss_cold,ff_hot --samples 5`, extracted core, decision deck rerun after its last fix). Its figures over 100,000 parts, from the model:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trim step, mV | 0.98 to 1.07 | 0.89 to 0.99 | 1.12 to 1.21 |
+| Trim range, mV | 30.6 to 33.4 | 28.0 to 31.0 | 34.9 to 37.8 |
+| Drift with the code held, uV/C | 0.8 to 3.7 | 0.7 to 4.0 | 1.9 to 11.7 |
+| Residual, 3 sigma, mV | 0.88 to 0.96 | 0.80 to 0.89 | 1.00 to 1.09 |
+
+One model run takes about 4.5 minutes at ss_cold, so the bench adds about 75 core-minutes to CI, which has not been run as a whole since.
 
 ## Ports
 
@@ -106,9 +115,9 @@ make check   # what CI runs: build, pytest, signoff run on each configuration, t
 
 `make` builds the xschem netlists under build/xschem, the Verilator model of sar_ctrl for d_cosim under build/cosim, the controller's self-checking bench under build/sar_bench, and the core's layout under build/layout (Magic runs layout/drosa_core.tcl, which places the parts drawn by the other scripts in layout/). `make layout-plot` renders doc/drosa_core_layout.png with KLayout's Python module ($PYTHON_EXE). `make check` also makes a Python environment in build/venv from requirements.txt. `.ci/run` installs the system packages and calls `make check`. The design review decks run at tt with `make design-review`.
 
-Four longer runs stay outside CI and are recorded in doc/design_review.rst. `make crossings` runs each block's shortest bench and the calibration, loop, follower and wells decks at the four crossings of the ranges (benches/crossings.toml). `make review-mismatch` runs the latch offset and trim-step decks on seeds 1 to 10 at every corner, and the kit's mult check (benches/review_mismatch.toml). `make hold` and `make controller-power` run the routed controller as the kit cells' transistors (flow/routed.toml): its shortest hold path on seeds 1 to 10 at ss_cold and ff_hot, and its supply power at tt.
+Five longer runs stay outside CI and are recorded in doc/design_review.rst. `make crossings` runs each block's shortest bench and the calibration, loop, follower and wells decks at the four crossings of the ranges (benches/crossings.toml). `make review-mismatch` runs the latch offset and trim-step decks on seeds 1 to 10 at every corner, the offset before trim by group on seeds 1 to 10 at tt, and the kit's mult check (benches/review_mismatch.toml). `make hold` and `make controller-power` run the routed controller as the kit cells' transistors (flow/routed.toml): its shortest hold path on seeds 1 to 10 at ss_cold and ff_hot, and its supply power at tt. `make residual-records` runs the model bench on 30 seeds and the nominal circuit at each corner and writes the transistors' residuals, the model's population and their spreads to build/records (seeds_CORNER.csv, population_CORNER.csv, residual_spread.csv). It takes about 6 core-hours.
 
-Two more are recorded in the datasheet, through benches/records.toml. `make records` runs the trim DAC's 64-code transfer at tt, ss_cold and ff_hot, nominal and on seeds 1 to 10, and the follower's THD over 0.1 to 0.5 Vpp at 10 kHz and over 1 to 50 kHz at 0.5 Vpp at the same corners, and writes their tables to build/records. `make plots` draws the PNGs of the datasheet in doc/ from runs at tt, which it makes where they are missing. Both put their run folders under build/signoff unless RUNS names another folder. With the default two jobs, `make records` took 42 minutes (13 for the DAC, 28 for THD) and `make plots` about 5 minutes from no runs.
+Two more are recorded in the datasheet, through benches/records.toml. `make records` runs these and `make residual-records`: the trim DAC's 64-code transfer at tt, ss_cold and ff_hot, nominal and on seeds 1 to 10, and the follower's THD over 0.1 to 0.5 Vpp at 10 kHz and over 1 to 50 kHz at 0.5 Vpp at the same corners, and writes their tables to build/records. `make plots` draws the PNGs of the datasheet in doc/ from runs at tt, which it makes where they are missing. Both put their run folders under build/signoff unless RUNS names another folder. With the default two jobs, `make records` took 42 minutes (13 for the DAC, 28 for THD) and `make plots` about 5 minutes from no runs.
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT. The Python packages (numpy, scipy, pytest and matplotlib for the plots) are listed in requirements.txt. There are two configurations: signoff/drosa.toml holds every row of the specification, with the extracted core and the other blocks on their schematics, and signoff/drosa_core.toml holds the drawn core's DRC, LVS and unity-gain frequency on its extracted layout. Only a last line of SIGNOFF PASS from `signoff run` on each is signed off. Until then the run ends in SIGNOFF OPEN when every miss stands in signoff/pending, and CI passes on that, while SIGNOFF FAIL or ERROR fails CI.
 
