@@ -178,20 +178,20 @@ loads. That view is called "extracted core" here.
      - Revision and view
    * - CI
      - ``signoff run signoff/drosa.toml`` by the CI script in a clean clone
-     - commit e919245, extracted core
+     - commit 5862001, extracted core
    * - CI core
      - ``signoff run signoff/drosa_core.toml`` in the same CI run
-     - commit e919245, extracted core alone
+     - commit 5862001, extracted core alone
    * - crossings
      - ``make crossings``, nominal
      - extracted core
    * - records
      - ``make records`` and ``make plots``, nominal unless seeds are named
-     - this revision, whose circuit is that of commit e919245, extracted core unless the
-       schematic is named
+     - the circuit of commit 5862001 (the same as that of e919245), extracted core unless
+       the schematic is named
 
-drosa_core.toml ended in SIGNOFF PASS in the CI run. The rows below that are not built
-yet stand in signoff/pending, so drosa.toml is not signed off.
+Both configurations ended in SIGNOFF PASS in the CI run, with the four planted faults
+caught.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -289,64 +289,70 @@ yet stand in signoff/pending, so drosa.toml is not signed off.
      - CI core
    * - Trim step, from the model (reported)
      -
-     - not built yet
-     -
+     - 1.02 mV
+     - tt (0.94 to 1.16 mV over the corners)
      - model
-     -
+     - CI
    * - Trim range, from the model (reported)
      -
-     - not built yet
-     -
+     - 31.9 mV
+     - tt (29.3 to 36.3 mV)
      - model
-     -
+     - CI
    * - Offset drift after calibration, from the model (reported)
      -
-     - not built yet
-     -
+     - 1.98 uV/C
+     - tt (1.69 to 2.63 uV/C)
      - model
+     - CI
+   * - Residual 3 sigma over 100,000 parts, from the model (reported)
      -
-   * - Residual 3 sigma over a large population, from the model (reported)
-     -
-     - not built yet
-     -
+     - 0.91 mV
+     - tt (0.84 to 1.05 mV)
      - model
-     -
+     - CI
    * - Model against transistors on the same seeds, 5 seeds
      - 1 LSB
-     - not built yet
-     -
+     - 0.011 LSB
+     - ss_cold seed 4
      - model and extracted core
-     -
+     - CI
    * - Controller bench, failed checks
      - 0
-     - not built yet
-     -
+     - 0
+     - 219 cases
      - RTL
-     -
+     - CI
    * - Controller bench, cases run
      - 64
-     - not built yet
+     - 219
      -
      - RTL
-     -
+     - CI
    * - Controller reset test, unknown outputs
      - 0
-     - not built yet
+     - 0
      -
      - RTL
-     -
+     - CI
    * - Controller routing violations, stock flow
      - 0
-     - not built yet
+     - 0
      -
      - routed
-     -
-   * - Controller setup and hold slack, slow and fast, 5% derate (four rows)
+     - CI
+   * - Controller setup slack, slow and fast, 5% derate
      - 0 ns
-     - not built yet
+     - 289.09 and 298.31 ns
      -
      - routed
-     -
+     - CI
+   * - Controller hold slack, slow and fast, 5% derate
+     - 0 ns
+     - 2.147 and 0.128 ns
+     - 0.27 ns of hold uncertainty
+     - routed
+     - CI
 
 The project's own rows, which guard cases that the specification's rows cannot see, are
 met in the same run:
@@ -380,15 +386,17 @@ met in the same run:
      - extracted core
      - CI
 
-Two figures of the controller have no row and are recorded outside CI. Neither is built
-yet:
+Two figures of the controller have no row and are recorded outside CI, on the routed
+controller as the kit cells' transistors with the wire capacitance of its SPEF:
 
-- Controller power at 1 MHz. The 51.1 uW above includes the kit buffers and drivers
-  around the controller, but not the controller itself, which runs in d_cosim and draws
-  no current.
-- The controller's hold margin at 1.14 V, ss, 0 C, from a transistor run of a flop, its
-  clock buffers and the shortest routed path, which the flow needs as clock uncertainty
-  because its Liberty starts at 1.28 V.
+- Controller power at 1 MHz, tt (``make controller-power``): 0.485 uW with en low,
+  0.654 uW in the search and 0.472 uW after done. The 51.1 uW of the power row includes
+  the kit buffers and drivers around the controller, but not the controller itself, which
+  runs in d_cosim and draws no current there.
+- Hold margin of the shortest register-to-register path with its clock buffers
+  (``make hold``, seeds 1 to 10): 3.43 to 4.62 ns at ss, 0 C, 1.14 V and 0.499 to
+  0.550 ns at ff, 70 C, 1.32 V. Its spread below nominal, up to 0.26 ns, is set as 0.27 ns
+  of hold uncertainty in the flow's SDC, because the flow's Liberty starts at 1.28 V.
 
 Block figures
 ~~~~~~~~~~~~~
@@ -672,10 +680,39 @@ CI run's figures within 0.1 dB.
 Residual offset of the population
 ---------------------------------
 
-The yield model is not built yet, so there is no population to plot. Once it writes a
-population and its seeds for each corner, ``make plots`` draws the histogram of the
-predicted residual with the transistor seeds on it (residual_histogram.png). Until then
-that target stops with a message naming the missing file.
+.. image:: residual_histogram.png
+   :alt: residual offset of the model's population with the transistor seeds
+
+The histogram is the model's population of 100,000 parts at each corner, drawn from the
+parameters of the nominal run, with the transistors' residuals of seeds 1 to 5 on it. Both
+come from the model bench of the CI run (``python3 -m model.records`` on its run folder,
+then ``python3 -m doc.plots.histogram``). ``make residual-records`` makes the same files
+from 30 seeds, which takes about 6 core-hours and has not been run.
+
+.. list-table:: Residual spread, CI run, 5 seeds
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Transistors, mean and 3 sigma
+     - Model population, mean and 3 sigma
+     - Worst agreement
+   * - tt
+     - 0.03 mV, 0.71 mV
+     - -0.03 mV, 0.91 mV
+     - 0.010 LSB
+   * - ss_cold
+     - -0.15 mV, 0.34 mV
+     - -0.02 mV, 0.84 mV
+     - 0.011 LSB
+   * - ff_hot
+     - 0.05 mV, 1.40 mV
+     - 0.05 mV, 1.05 mV
+     - 0.009 LSB
+
+Five seeds are too few to compare the spreads. The population keeps the nominal run's own
+DAC transfer, so the DAC's mismatch between parts is not in it, and the latch's noise is
+left out because it has no operating point that .noise can use.
 
 Layout
 ------
@@ -691,14 +728,18 @@ branches on top. DRC is clean in Magic and in the kit's KLayout deck, and LVS ma
 What is not covered
 -------------------
 
-- The model's rows, the controller's bench, reset test and flow, and the controller's power
-  and hold margin at the rail are not built yet and stand open.
 - ngspice has no periodic noise analysis and its devices are silent in transient. The
   noise figure is from .noise of the follower, and the calibration runs carry no noise, so
-  decision noise is not in any residual above.
+  decision noise is not in any transistor residual above. The model's population carries
+  the OTA's .noise estimate in the decision bandwidth, not the latch's.
 - The offset before trim reads 6.9 mV (3 sigma) on the extracted core where the schematic
-  gave 14.4 mV. The loop deck at tt on seeds 1 to 10 gives nearly the same spread of
-  ota_out on both views (1.6 mV sigma extracted, 1.9 mV on the schematic), so the
-  difference in the calibration deck is not explained yet.
+  gave 14.4 mV. The model's sum over the matched groups expects about 3.2 mV sigma in both
+  views, and a sample sigma of ten seeds covers both readings. The loop deck at tt on seeds
+  1 to 10 reads 1.6 mV (extracted) and 1.9 mV (schematic) sigma of ota_out, low for that
+  expectation, and has not been looked into.
+- The residual spread against the model's population rests on 5 seeds a corner; the 30
+  seeds of ``make residual-records`` have not been run.
+- The controller's hold deck is typed from the routed timing report; a new route needs it
+  typed again.
 - The THD sweep is nominal and stops at the three sign-off corners. THD above 10 kHz
   misses -55 dBc, as listed above.

@@ -36,7 +36,7 @@ DROSA is a low-voltage buffer macro for the SKY130 sensor-interface chip. Its co
 
 ## Results
 
-Figures from spec/table.md of the sign-off run `signoff run signoff/drosa.toml` that `.ci/run` made in a clean clone of this revision's design (commit e919245; later commits change documents, and the trim DAC script in a way that leaves its extracted netlist identical). drosa_core is simulated from its extracted layout (capacitance only) in every row, and drosa_bias, drosa_switches and drosa_latch from their schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 70 C), with seeds 1 to 10 where the row takes mismatch. signoff prints "met on the schematic" for these rows because three of the four blocks are schematic; its notes name the blocks that were not extracted. The [datasheet](doc/datasheet.rst) gives the same figures with their runs and views, together with the records made outside CI (the trim DAC's transfer and THD against amplitude and frequency) and the plots.
+Figures from spec/table.md of the sign-off run `signoff run signoff/drosa.toml` that `.ci/run` made in a clean clone of commit 5862001 (later commits change documents only). Both configurations end in SIGNOFF PASS there, with every planted fault caught. drosa_core is simulated from its extracted layout (capacitance only) in every row, and drosa_bias, drosa_switches and drosa_latch from their schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 70 C), with seeds 1 to 10 where the row takes mismatch. signoff prints "met on the schematic" for these rows because three of the four blocks are schematic; its notes name the blocks that were not extracted. The [datasheet](doc/datasheet.rst) gives the same figures with their runs and views, together with the records made outside CI and the plots.
 
 | Row | Limit | Worst | Where | Range over runs | Status |
 |---|---|---|---|---|---|
@@ -57,36 +57,35 @@ Figures from spec/table.md of the sign-off run `signoff run signoff/drosa.toml` 
 | PSRR at 1 kHz (stretch) | 50 dB | 53.6 dB | ff_hot | 53.6 to 62.6 dB | met, extracted core |
 | Offset before trim, 3 sigma of 10 seeds (reported) | | 6.9 mV | ff_hot | mean ±3 sigma from -6.9 to 6.1 mV | extracted core |
 | Core area (reported) | | 56,017 um2 | bounding box of drosa_core | | extracted |
+| Model against transistors, same seeds, noise off, 5 seeds | 1 step | 0.011 step | ss_cold seed 4 | 0.00004 to 0.011 step | met, model and extracted core |
+| Trim step, from the model (reported) | | 1.02 mV | tt | 0.94 to 1.16 mV over the corners | model |
+| Trim range, from the model (reported) | | 31.9 mV | tt | 29.3 to 36.3 mV | model |
+| Offset drift with the code held, from the model (reported) | | 1.98 uV/C | tt | 1.69 to 2.63 uV/C | model |
+| Residual 3 sigma over 100,000 parts, from the model (reported) | | 0.91 mV | tt | 0.84 to 1.05 mV | model |
+| Model decks draw the same mismatch as the calibration run (project row) | 0.001 uV | 0 uV | every seed | 0 | met, extracted core |
+| Controller bench, failed checks | 0 | 0 | | | met, RTL in Verilator |
+| Controller bench, cases | 64 | 219 | | | met, RTL in Verilator |
+| Controller outputs unknown after reset | 0 | 0 | | | met, RTL in Icarus |
+| Controller routing violations, stock flow on sky130hd | 0 | 0 | | | met, routed |
+| Controller setup slack, slow / fast Liberty, 5% derate | 0 ns | 289.09 / 298.31 ns | | | met, routed with its SPEF |
+| Controller hold slack, slow / fast Liberty, 5% derate | 0 ns | 2.147 / 0.128 ns | | | met, routed with its SPEF |
 
 The drawn core has its own configuration, `signoff run signoff/drosa_core.toml`, which ends in SIGNOFF PASS in the same run: DRC clean in Magic and in the kit's KLayout deck, LVS matched (551 devices, 18 ports), unity_gain_frequency 1.15 to 1.48 MHz on the extracted core at tt, ss_cold and ff_hot, and its layout fault caught. The layout is drawn in doc/drosa_core_layout.png: the trim DAC array at the bottom, the pair's four ABBA wells in the middle and the folded branches on top. doc/design_review.rst gives the matching, the extracted loads and what the drawing leaves open, and the crossings on the extracted core, where every row is met too (`make crossings`).
 
+The planted faults and the rows that catch them in this run:
+
+| Fault | Where | Caught by |
+|---|---|---|
+| feedback_gate_phase | drosa_switches generator | follower_thd, -12.2 dBc at ss_cold |
+| reset_switch_phase | drosa_switches generator | function_tt, -4.22 mV at tt seed 3 |
+| sar_decision_bit | rtl/sar_ctrl.sv | logic_bench_failures, 5030 failed checks |
+| dac_trunks_swapped | layout/drosa_core.tcl | LVS of drosa_core (drosa_core.toml) |
+
+The yield model (doc/design_review.rst, The yield model) predicts each seed's held code and residual from block decks on the same netlist and mismatch draw, and holds the transistors' code on all 15 seeds. The controller is timed on the kit's lowest Liberty views (ss at -40 C and 1.28 V, ff at -40 C and 1.56 V), since none is made for the 1.14 to 1.32 V rail, with 0.27 ns of hold uncertainty from `make hold` (the shortest routed path on the kit cells' transistors at ss_cold and ff_hot, seeds 1 to 10, worst margin 0.499 ns at ff_hot).
+
 The offset before trim reads 6.9 mV (3 sigma) where the schematic gave 14.4 mV. Both views have the same expected spread. The yield model's sum over the OTA's matched groups, with the kit's mismatch slopes, gives a sigma of 3.1 to 3.4 mV on the schematic and 3.1 to 3.3 mV extracted at tt, most of it from the pair, whose threshold spread reaches the input multiplied by gm/gmb, about 3.7. The two netlists draw different numbers for the same seed, and in nine cases of ten a sample sigma of ten seeds lies between 0.6 and 1.4 times the true one, which covers the 1.96 mV extracted and the 4.33 mV on the schematic. On the schematic's seed 4, at -10.2 mV, the pair gives -7.5 mV (2.6 sigma of its own term), the mirror -2.1 mV and the sinks -1.4 mV (`offset_groups` of benches/review_mismatch.toml, `--schematic`, tt, seeds 1 to 10). The loop deck's 1.6 and 1.9 mV sit low for a sigma of 3.2 mV, and we have not looked into them.
 
-CI ran 19 minutes on 8 cores (`.ci/run`, clean clone), of which 16 minutes are the rows of drosa.toml. One calibration at ss_cold takes 3.0 minutes on the extracted core against 0.8 minutes on the schematic. The controller's benches came later and have not been timed in a whole run: the flow takes 1 min 46 s on one core under `signoff sim`, and the bench and the reset test a few seconds.
-
-The controller's rows were run one bench at a time with `signoff sim signoff/drosa.toml BENCH --corner tt` on this revision, not in a whole sign-off run:
-
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| Self-checking bench, failed checks | 0 | 0 | sar_bench, RTL in Verilator |
-| Self-checking bench, cases | 64 | 219 | sar_bench |
-| Outputs unknown after reset | 0 | 0 | sar_reset, RTL in Icarus |
-| Routing violations | 0 | 0 | sar_flow, stock flow on sky130hd |
-| Setup slack, slow and fast Liberty, 5% derate | 0 ns | 289.09 and 298.31 ns | sar_flow, routed with extracted SPEF |
-| Hold slack, slow and fast Liberty, 5% derate | 0 ns | 2.147 and 0.128 ns | sar_flow, with 0.27 ns of hold uncertainty |
-
-The flow times the controller on the kit's lowest Liberty views (ss at -40 C and 1.28 V, ff at -40 C and 1.56 V), since none is made for the 1.14 to 1.32 V rail. `make hold` checks the shortest routed path on the kit cells' transistors at ss_cold and ff_hot with seeds 1 to 10: the worst hold margin is 0.499 ns, at ff_hot. doc/design_review.rst (section The controller) has the cases of the bench, the hold run and the controller's power.
-
-The yield model (doc/design_review.rst, The yield model) predicts each seed's held code and residual from block decks on the same netlist and draw. On seeds 1 to 5 at every corner it holds the transistors' code and agrees within 0.011 step, against the 1 step of the specification (`signoff sim signoff/drosa.toml model --corner tt,ss_cold,ff_hot --samples 5`, extracted core, decision deck rerun after its last fix). Its figures over 100,000 parts, from the model:
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Trim step, mV | 0.98 to 1.07 | 0.89 to 0.99 | 1.12 to 1.21 |
-| Trim range, mV | 30.6 to 33.4 | 28.0 to 31.0 | 34.9 to 37.8 |
-| Drift with the code held, uV/C | 0.8 to 3.7 | 0.7 to 4.0 | 1.9 to 11.7 |
-| Residual, 3 sigma, mV | 0.88 to 0.96 | 0.80 to 0.89 | 1.00 to 1.09 |
-
-One model run takes about 4.5 minutes at ss_cold, so the bench adds about 75 core-minutes to CI, which has not been run as a whole since.
+CI ran 24 minutes 53 seconds on 8 cores (`.ci/run`, clean clone, empty HOME). One calibration at ss_cold takes 3.0 minutes on the extracted core against 0.8 minutes on the schematic, and one run of the model bench, which holds a whole calibration, about 4.5 minutes.
 
 ## Ports
 
