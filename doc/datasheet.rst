@@ -684,35 +684,47 @@ Residual offset of the population
    :alt: residual offset of the model's population with the transistor seeds
 
 The histogram is the model's population of 100,000 parts at each corner, drawn from the
-parameters of the nominal run, with the transistors' residuals of seeds 1 to 5 on it. Both
-come from the model bench of the CI run (``python3 -m model.records`` on its run folder,
-then ``python3 -m doc.plots.histogram``). ``make residual-records`` makes the same files
-from 30 seeds, which takes about 6 core-hours and has not been run.
+parameters of the nominal run, with the transistors' residuals of seeds 1 to 30 on it.
+Both come from ``make residual-records`` (the model bench on seeds 1 to 30 and the nominal
+circuit at each corner, -j 8, 41 minutes), with ``python3 -m model.records`` and
+``python3 -m doc.plots.histogram`` run on its folder.
 
-.. list-table:: Residual spread, CI run, 5 seeds
+.. list-table:: Residual spread, make residual-records
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 16 12 24 24 24
 
    * - Corner
+     - Seeds run
      - Transistors, mean and 3 sigma
      - Model population, mean and 3 sigma
      - Worst agreement
    * - tt
-     - 0.03 mV, 0.71 mV
+     - 30
+     - 0.01 mV, 0.89 mV
      - -0.03 mV, 0.91 mV
-     - 0.010 LSB
+     - 0.013 LSB
    * - ss_cold
-     - -0.15 mV, 0.34 mV
+     - 19 of 30
+     - -0.03 mV, 0.74 mV
      - -0.02 mV, 0.84 mV
-     - 0.011 LSB
+     - 1.087 LSB (missed)
    * - ff_hot
-     - 0.05 mV, 1.40 mV
+     - 30
+     - -0.04 mV, 1.02 mV
      - 0.05 mV, 1.05 mV
-     - 0.009 LSB
+     - 0.011 LSB
 
-Five seeds are too few to compare the spreads. The population keeps the nominal run's own
-DAC transfer, so the DAC's mismatch between parts is not in it, and the latch's noise is
-left out because it has no operating point that .noise can use.
+At tt and ff_hot the model's population and the 30 transistor seeds agree in 3 sigma within
+3%, and the model holds the transistors' code on every seed. At ss_cold the record misses:
+
+- The model bench failed on 11 of the 30 seeds, 10 of them with "cmp fell again higher up
+  the ramp" from the latch ramp of its decision deck (seeds 7 to 12, 17, 19, 23 and 30). The CI rows run seeds 1 to 5, which all pass.
+- Of the 19 seeds that ran, 2 hold a code one away from the transistors', so the agreement
+  reads 1.087 LSB against the 1 LSB of the row.
+
+The residual of every transistor seed lies within ±0.61 mV. The population keeps the
+nominal run's own DAC transfer, so the DAC's mismatch between parts is not in it, and the
+latch's noise is left out because it has no operating point that .noise can use.
 
 Layout
 ------
@@ -737,8 +749,8 @@ What is not covered
   views, and a sample sigma of ten seeds covers both readings. The loop deck at tt on seeds
   1 to 10 reads 1.6 mV (extracted) and 1.9 mV (schematic) sigma of ota_out, low for that
   expectation, and has not been looked into.
-- The residual spread against the model's population rests on 5 seeds a corner; the 30
-  seeds of ``make residual-records`` have not been run.
+- The model bench fails on 11 of 30 seeds at ss_cold and misses the agreement on 2 more
+  (see the population above). CI's seeds 1 to 5 do not reach these cases.
 - The controller's hold deck is typed from the routed timing report; a new route needs it
   typed again.
 - The THD sweep is nominal and stops at the three sign-off corners. THD above 10 kHz

@@ -222,6 +222,14 @@ Device names in the audit dumps were cut short
 Yield model
 -----------
 
+The model bench failed on 11 of 30 seeds at ss_cold (open)
+   Symptom: in ``make residual-records`` the bench stopped with "cmp fell again higher up
+   the ramp" on 10 seeds and failed on one more, and on 2 of the 19 seeds that ran the
+   model held a code one away from the transistors' (1.087 LSB). Seeds 1 to 5, which CI
+   runs, and every seed at tt and ff_hot pass. Cause: not found yet; the latch ramp of
+   benches/model_decision.sp reads cmp falling more than once on those seeds. Fix: none
+   yet, the case stands in signoff/pending.
+
 A sweep of the trim code took 110 s on the extracted core
    Symptom: ``dc`` over the 64 codes in follower mode took 1.7 s a point at tt, and a step
    of 5 mV on inp cost as much. Cause: every operating point of the whole circuit ends in

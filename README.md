@@ -36,7 +36,7 @@ DROSA is a low-voltage buffer macro for the SKY130 sensor-interface chip. Its co
 
 ## Results
 
-Figures from spec/table.md of the sign-off run `signoff run signoff/drosa.toml` that `.ci/run` made in a clean clone of commit 5862001 (later commits change documents only). Both configurations end in SIGNOFF PASS there, with every planted fault caught. drosa_core is simulated from its extracted layout (capacitance only) in every row, and drosa_bias, drosa_switches and drosa_latch from their schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 70 C), with seeds 1 to 10 where the row takes mismatch. signoff prints "met on the schematic" for these rows because three of the four blocks are schematic; its notes name the blocks that were not extracted. The [datasheet](doc/datasheet.rst) gives the same figures with their runs and views, together with the records made outside CI and the plots.
+Figures from spec/table.md of the sign-off run `signoff run signoff/drosa.toml` that `.ci/run` made in a clean clone of commit 5862001 (later commits change documents, the residual histogram and signoff/pending only). Both configurations end in SIGNOFF PASS there, with every planted fault caught. drosa_core is simulated from its extracted layout (capacitance only) in every row, and drosa_bias, drosa_switches and drosa_latch from their schematics with estimated wire loads. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, 0 C) and ff_hot (ff, 1.32 V, 70 C), with seeds 1 to 10 where the row takes mismatch. signoff prints "met on the schematic" for these rows because three of the four blocks are schematic; its notes name the blocks that were not extracted. The [datasheet](doc/datasheet.rst) gives the same figures with their runs and views, together with the records made outside CI and the plots.
 
 | Row | Limit | Worst | Where | Range over runs | Status |
 |---|---|---|---|---|---|
@@ -81,7 +81,7 @@ The planted faults and the rows that catch them in this run:
 | sar_decision_bit | rtl/sar_ctrl.sv | logic_bench_failures, 5030 failed checks |
 | dac_trunks_swapped | layout/drosa_core.tcl | LVS of drosa_core (drosa_core.toml) |
 
-The yield model (doc/design_review.rst, The yield model) predicts each seed's held code and residual from block decks on the same netlist and mismatch draw, and holds the transistors' code on all 15 seeds. The controller is timed on the kit's lowest Liberty views (ss at -40 C and 1.28 V, ff at -40 C and 1.56 V), since none is made for the 1.14 to 1.32 V rail, with 0.27 ns of hold uncertainty from `make hold` (the shortest routed path on the kit cells' transistors at ss_cold and ff_hot, seeds 1 to 10, worst margin 0.499 ns at ff_hot).
+The yield model (doc/design_review.rst, The yield model) predicts each seed's held code and residual from block decks on the same netlist and mismatch draw, and holds the transistors' code on all 15 seeds. Outside CI, `make residual-records` ran it on seeds 1 to 30 at every corner: at tt and ff_hot it holds the code on every seed and its population's 3 sigma lies within 3% of the transistors', but at ss_cold the bench failed on 11 seeds and missed the code on 2 of the other 19 (1.087 LSB). That case stands open in signoff/pending, and the datasheet gives the record. The controller is timed on the kit's lowest Liberty views (ss at -40 C and 1.28 V, ff at -40 C and 1.56 V), since none is made for the 1.14 to 1.32 V rail, with 0.27 ns of hold uncertainty from `make hold` (the shortest routed path on the kit cells' transistors at ss_cold and ff_hot, seeds 1 to 10, worst margin 0.499 ns at ff_hot).
 
 The offset before trim reads 6.9 mV (3 sigma) where the schematic gave 14.4 mV. Both views have the same expected spread. The yield model's sum over the OTA's matched groups, with the kit's mismatch slopes, gives a sigma of 3.1 to 3.4 mV on the schematic and 3.1 to 3.3 mV extracted at tt, most of it from the pair, whose threshold spread reaches the input multiplied by gm/gmb, about 3.7. The two netlists draw different numbers for the same seed, and in nine cases of ten a sample sigma of ten seeds lies between 0.6 and 1.4 times the true one, which covers the 1.96 mV extracted and the 4.33 mV on the schematic. On the schematic's seed 4, at -10.2 mV, the pair gives -7.5 mV (2.6 sigma of its own term), the mirror -2.1 mV and the sinks -1.4 mV (`offset_groups` of benches/review_mismatch.toml, `--schematic`, tt, seeds 1 to 10). The loop deck's 1.6 and 1.9 mV sit low for a sigma of 3.2 mV, and we have not looked into them.
 
