@@ -1,11 +1,10 @@
 import argparse
-import math
 import os
 import re
 import sys
 from typing import NamedTuple
 
-from measure.record import RecordError, record_path
+from measure.record import RecordError, device_dump, record_path
 
 CELL = "drosa_core"
 SCHEMATIC = "build/xschem/drosa_core.spice"
@@ -17,9 +16,6 @@ DEVICES = tuple(f"x1.xm{number}" for number in range(1, 14))
 
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet\w*$")
 LISTING_LINE = re.compile(r"\s*\d+ : (.*)$")
-SHOW_DEVICE = re.compile(r"(\S+):$")
-SHOW_MODEL = re.compile(r"\s+model\s+= \S+$")
-SHOW_VALUE = re.compile(r"\s+(vds|vdsat)\s+(\S+)$")
 
 
 class Device(NamedTuple):
@@ -161,31 +157,7 @@ def schematic_devices(path, cell=CELL):
 
 def operating_points(path):
     """vds and vdsat of every device in an ngspice `show` dump written with altshow."""
-    points = {}
-    name = None
-    for number, text in enumerate(read_text(path), start=1):
-        if not text.strip():
-            continue
-        header = SHOW_DEVICE.match(text)
-        value = SHOW_VALUE.match(text)
-        if header:
-            name = header.group(1).lower()
-            if name in points:
-                raise RecordError(f"{path}:{number}: {name} listed twice")
-            points[name] = {}
-        elif value and name is not None:
-            try:
-                points[name][value.group(1)] = float(value.group(2))
-            except ValueError:
-                raise RecordError(f"{path}:{number}: unreadable value {value.group(2)!r}") from None
-        elif not SHOW_MODEL.match(text):
-            raise RecordError(f"{path}:{number}: unparsed line {text[:60]!r}")
-    if not points:
-        raise RecordError(f"{path}: no devices")
-    for name, values in points.items():
-        if set(values) != {"vds", "vdsat"} or not all(map(math.isfinite, values.values())):
-            raise RecordError(f"{path}: {name} lacks a finite vds or vdsat")
-    return points
+    return device_dump("\n".join(read_text(path)), path, ("vds", "vdsat"))
 
 
 def core_points(points, core, devices, path):

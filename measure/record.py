@@ -1,4 +1,6 @@
+import math
 import os
+import re
 
 import numpy as np
 
@@ -28,3 +30,41 @@ def load_columns(path, columns, least_rows):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise RecordError(f"{path}: first column does not rise on every row")
     return data
+
+
+# NGSPICE SHOW DUMPS
+SHOW_DEVICE = re.compile(r"(\S+):$")
+SHOW_MODEL = re.compile(r"\s+model\s+= \S+$")
+SHOW_VALUE = re.compile(r"\s+(\w+)\s+(\S+)$")
+
+
+def device_dump(text, path, wanted):
+    """Values of an altshow `show` dump, by device: {name: {parameter: value}}. Every device
+    must carry exactly the wanted parameters."""
+    devices = {}
+    name = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        header = SHOW_DEVICE.match(line)
+        value = SHOW_VALUE.match(line)
+        if header:
+            name = header.group(1).lower()
+            if name in devices:
+                raise RecordError(f"{path}:{number}: {name} listed twice")
+            devices[name] = {}
+        elif SHOW_MODEL.match(line):
+            continue
+        elif value and name is not None:
+            try:
+                devices[name][value.group(1)] = float(value.group(2))
+            except ValueError:
+                raise RecordError(f"{path}:{number}: unreadable value {value.group(2)!r}") from None
+        else:
+            raise RecordError(f"{path}:{number}: unparsed line {line[:60]!r}")
+    if not devices:
+        raise RecordError(f"{path}: no devices")
+    for name, values in devices.items():
+        if set(values) != set(wanted) or not all(map(math.isfinite, values.values())):
+            raise RecordError(f"{path}: {name} lacks a finite {' or '.join(wanted)}")
+    return devices

@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from measure.op_audit import flatten, match, schematic_devices, subcircuits, listing_lines
-from measure.record import RecordError, load_columns
+from measure.record import RecordError, device_dump, load_columns
 from model import equations, parameters
-from model.netlist import device_dump, log_values, threshold_check
+from model.netlist import log_values, threshold_check
 from model.simulate import ROOT, SimulationError, model_deck, run, signoff_environment, transistor_deck
 
 CORE = "m.xdut.xanalog.xcore."

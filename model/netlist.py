@@ -4,9 +4,6 @@ from pathlib import Path
 
 from measure.record import RecordError
 
-SHOW_DEVICE = re.compile(r"(\S+):$")
-SHOW_MODEL = re.compile(r"\s+model\s+= \S+$")
-SHOW_VALUE = re.compile(r"\s+(\w+)\s+(\S+)$")
 
 
 # CONTROLLER HELD BY SOURCES
@@ -134,38 +131,6 @@ def log_values(text, names):
         if not math.isfinite(value):
             raise RecordError(f"{name} is not finite")
     return found
-
-
-def device_dump(text, path, wanted):
-    """Values of an altshow `show` dump, by device: {name: {parameter: value}}. Every device
-    must carry exactly the wanted parameters."""
-    devices = {}
-    name = None
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
-            continue
-        header = SHOW_DEVICE.match(line)
-        value = SHOW_VALUE.match(line)
-        if header:
-            name = header.group(1).lower()
-            if name in devices:
-                raise RecordError(f"{path}:{number}: {name} listed twice")
-            devices[name] = {}
-        elif SHOW_MODEL.match(line):
-            continue
-        elif value and name is not None:
-            try:
-                devices[name][value.group(1)] = float(value.group(2))
-            except ValueError:
-                raise RecordError(f"{path}:{number}: unreadable value {value.group(2)!r}") from None
-        else:
-            raise RecordError(f"{path}:{number}: unparsed line {line[:60]!r}")
-    if not devices:
-        raise RecordError(f"{path}: no devices")
-    for name, values in devices.items():
-        if set(values) != set(wanted) or not all(map(math.isfinite, values.values())):
-            raise RecordError(f"{path}: {name} lacks a finite {' or '.join(wanted)}")
-    return devices
 
 
 def threshold_check(model, transistor, prefix="m.xdut.xanalog."):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.record import RecordError
+from measure.record import RecordError, device_dump
 from model import bench, equations, netlist, parameters
 
 CASES = Path(__file__).parent / "cases"
@@ -124,7 +124,7 @@ def test_log_errors_found():
 # THRESHOLD SHIFTS
 
 def dump(name):
-    return netlist.device_dump((CASES / name).read_text(), name, ("delvto",))
+    return device_dump((CASES / name).read_text(), name, ("delvto",))
 
 
 def test_device_dump_reads_each_device():
