@@ -84,5 +84,20 @@ let supply_current = i(vmeas_vdd) + i(vmeas_ibias)
 meas tran idd avg supply_current from=53u to=55u
 let power = idd * vdd_level * 1e6
 echo "power_uw = $&power"
+
+* DECISION LEVELS
+* ota_out - vref 5 ns before lclk rises at each of the six compares, for the model's margins.
+* These are data lines, not figures. The nodes are saved by the .save card below.
+let decision = 1
+while decision le 6
+  meas tran lclk_edge when v(xdut.lclk)=half rise=$&decision from=$&t_en_rise
+  let level_time = lclk_edge - 5e-9
+  meas tran level_out find v(xdut.xanalog.ota_out) at=$&level_time
+  meas tran level_ref find v(vref) at=$&level_time
+  let level = (level_out - level_ref) * 1e3
+  echo "decision_level_mv $&decision $&level"
+  let decision = decision + 1
+end
 .endc
+.save v(xdut.lclk) v(xdut.xanalog.ota_out) v(vref)
 .end

@@ -2,6 +2,11 @@
 
 .include $ROOT/spice/drosa_analog.spice
 .include drosa_held.spice
+.include $ROOT/benches/tolerances.spice
+
+* The model bench writes sweep_codes.spice, a control block that lists the codes to force
+* (sweep_codes) and the code at which the drift is taken (drift_code, -1 for none).
+.include sweep_codes.spice
 
 * The top level repeats the calibration deck's instances in its order (xclk, xload, xdut),
 * so that every kit device takes the same mismatch draw as in the calibration run.
@@ -59,6 +64,10 @@ xdut vdd 0 inp out vref ibias clk en trim_en done
 
 .control
 set altshow
+* Every vector that lives across analyses is made before the first one.
+let offset_out = 0
+let offset_in = 0
+let level = 0
 
 * INPUT-REFERRED NOISE AT CODE 32
 * The spectrum's plot is named noise1 only while no other analysis has run.
@@ -66,52 +75,41 @@ noise v(out) vinp dec 20 1k 10meg
 setplot noise1
 wrdata noise_input.txt inoise_spectrum
 
-* THRESHOLD SHIFTS AND OPERATING POINT AT CODE 32
+* THRESHOLD SHIFTS AT CODE 32
 op
 show m : delvto gm gmbs w l m > devices_model.txt
 listing logical > netlist_model.txt
-let offset = (v(out) - v(inp)) * 1e3
-echo "offset_mv code32 $&offset"
 
-* HALF STEP AT CODE 32
-alter vhalf dc = $&vdd_level
-op
-let offset = (v(out) - v(inp)) * 1e3
-echo "offset_mv half $&offset"
-alter vhalf dc = 0
-
-* OFFSET AT CODE 0, AT EACH BIT ALONE AND AT CODES 31, 63 AND 21
-* The bits add as currents in the folded nodes, which the cascodes hold still. The offset
-* that a current gives bends by a few percent over the 64 mV range, because the pair's
-* bulk transconductance follows its well, so codes 31 and 63 are taken too and code 21
-* checks the fit. Each point costs about 1 s on the extracted core, where a sweep over all
-* 64 codes took 110 s.
-alter vcode5 dc = 0
-op
-let offset = (v(out) - v(inp)) * 1e3
-echo "offset_mv code0 $&offset"
-foreach line vcode0 vcode1 vcode2 vcode3 vcode4 vcode5
-  alter $line dc = $&vdd_level
+* OFFSET AT EACH CODE, HALF UNIT OUT AND IN
+* The model fits the DAC's transfer to the codes of its first run, and takes each decision
+* of its predicted search from the codes that it lists later. Each point costs about 1 s on
+* the extracted core, where a dc sweep over all 64 codes took 110 s.
+foreach code $sweep_codes
+  foreach k 0 1 2 3 4 5
+    let level = vdd_level * (floor($code / 2^$k) - 2 * floor($code / 2^($k + 1)))
+    alter vcode$k dc = $&level
+  end
   op
-  let offset = (v(out) - v(inp)) * 1e3
-  echo "offset_mv $line $&offset"
-  alter $line dc = 0
+  let offset_out = (v(out) - v(inp)) * 1e3
+  alter vhalf dc = $&vdd_level
+  op
+  let offset_in = (v(out) - v(inp)) * 1e3
+  alter vhalf dc = 0
+  echo "offset_mv $code $&offset_out $&offset_in"
 end
-foreach line vcode0 vcode1 vcode2 vcode3 vcode4
-  alter $line dc = $&vdd_level
+
+* DRIFT AT THE HELD CODE, 0 AND 70 C
+if drift_code ge 0
+  foreach k 0 1 2 3 4 5
+    let level = vdd_level * (floor(drift_code / 2^$k) - 2 * floor(drift_code / 2^($k + 1)))
+    alter vcode$k dc = $&level
+  end
+  foreach temperature 0 70
+    option temp=$temperature
+    op
+    let offset_out = (v(out) - v(inp)) * 1e3
+    echo "drift_offset_mv $temperature $&offset_out"
+  end
 end
-op
-let offset = (v(out) - v(inp)) * 1e3
-echo "offset_mv code31 $&offset"
-alter vcode5 dc = $&vdd_level
-op
-let offset = (v(out) - v(inp)) * 1e3
-echo "offset_mv code63 $&offset"
-alter vcode5 dc = 0
-alter vcode3 dc = 0
-alter vcode1 dc = 0
-op
-let offset = (v(out) - v(inp)) * 1e3
-echo "offset_mv code21 $&offset"
 .endc
 .end

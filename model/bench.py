@@ -14,9 +14,10 @@ from model.simulate import ROOT, SimulationError, model_deck, run, signoff_envir
 CORE = "m.xdut.xanalog.xcore."
 LATCH = "m.xdut.xanalog.xlatch."
 SCHEMATIC = "build/xschem/drosa_core.spice"
-OFFSET = re.compile(r"^offset_mv (\S+) (\S+)\s*$")
+OFFSET = re.compile(r"^offset_mv (\S+) (\S+) (\S+)\s*$")
 DRIFT = re.compile(r"^drift_offset_mv (\S+) (\S+)\s*$")
-RAMP = re.compile(r"^ramp_decision (\S+) (\S+) (\S+)\s*$")
+BISECTION = re.compile(r"^bisection (\S+) (\S+) (\S+) (\S+)\s*$")
+LEVEL = re.compile(r"^decision_level_mv (\S+) (\S+)\s*$")
 
 # Matched groups of drosa_ota, each as the devices on fold_n's side (for the mirror, its
 # output side) against the other. The kit's delvto raises a PMOS current and lowers an NMOS
@@ -27,6 +28,7 @@ GROUP_SIDES = {
     "mirror": (("x1.xm11",), ("x1.xm10",)),
 }
 TAIL = "x1.xm1"
+DUMP_SWEEP = ("delvto", "gm", "gmbs", "w", "l", "m")
 LATCH_PAIR = ("xm1", "xm2")
 
 INTEGRATION_S = 1e-6     # one integration, one clock of the controller
@@ -34,31 +36,61 @@ SEARCH_S = 24e-6         # six bits of four clocks; slower noise acts as offset
 POPULATION = 100_000
 POPULATION_SEED = 1
 
+# BISECTION OF THE THRESHOLD
+SPAN_LSB = 2.0           # half span around the predicted threshold
+RESOLUTION_LSB = 0.001
+FIT_SPAN_LSB = 0.25      # runs within this of the threshold give the level and the gain
+LEAST_FIT_POINTS = 3
+THRESHOLD_RUNS = 2       # a second replay only where the smallest margin moved to another decision
+
 
 # SWEEP DECK
 
-def sweep_offsets(text):
-    """{label: offset in mV} from the echo lines of model_sweep.sp; the codes of SWEEP_CODES
-    and CHECK_CODE come back by code."""
+def code_offsets(text):
+    """{code: (offset with the half unit out, offset with it in)} in mV from the echo lines of
+    model_sweep.sp."""
     found = {}
     for line in text.splitlines():
         line_found = OFFSET.match(line)
+        if not line_found:
+            continue
+        try:
+            code = int(line_found.group(1))
+            pair = (float(line_found.group(2)), float(line_found.group(3)))
+        except ValueError:
+            raise RecordError(f"unreadable offset line {line.strip()!r}") from None
+        if not 0 <= code < equations.CODES or not all(map(np.isfinite, pair)):
+            raise RecordError(f"unreadable offset line {line.strip()!r}")
+        if code in found:
+            raise RecordError(f"model_sweep printed code {code} twice")
+        found[code] = pair
+    if not found:
+        raise RecordError("model_sweep printed no offset")
+    return found
+
+
+def sweep_offsets(offsets):
+    """Offsets at SWEEP_CODES, at CHECK_CODE, and the half step at code 32."""
+    missing = [code for code in (*parameters.SWEEP_CODES, parameters.CHECK_CODE) if code not in offsets]
+    if missing:
+        raise RecordError(f"model_sweep printed no offset at code {missing[0]}")
+    out, half_in = offsets[equations.MID_CODE]
+    return ([offsets[code][0] for code in parameters.SWEEP_CODES], offsets[parameters.CHECK_CODE][0],
+            half_in - out)
+
+
+def drift_offsets(text):
+    found = {}
+    for line in text.splitlines():
+        line_found = DRIFT.match(line)
         if line_found:
             try:
                 found[line_found.group(1)] = float(line_found.group(2))
             except ValueError:
-                raise RecordError(f"unreadable offset line {line.strip()!r}") from None
-    labels = {f"vcode{bit}": 1 << bit for bit in range(equations.BITS - 1)}
-    labels |= {f"vcode{equations.BITS - 1}": equations.MID_CODE, "code0": 0, "code31": 31, "code63": 63,
-               f"code{parameters.CHECK_CODE}": parameters.CHECK_CODE, "half": "half"}
-    missing = [label for label in [*labels, "code32"] if label not in found]
-    if missing:
-        raise RecordError(f"model_sweep printed no offset at {missing[0]}")
-    offsets = {labels[label]: found[label] for label in labels}
-    if abs(found["code32"] - offsets[equations.MID_CODE]) > 0.01:
-        raise RecordError("model_sweep read two different offsets at code 32")
-    offsets["half"] -= found["code32"]
-    return offsets
+                raise RecordError(f"unreadable drift line {line.strip()!r}") from None
+    if set(found) != {"0", "70"}:
+        raise RecordError("model_sweep printed no offset at 0 and 70 C")
+    return [found["0"], found["70"]]
 
 
 def kit_slopes(header_text):
@@ -170,108 +202,206 @@ def noise_sigma(path):
     return equations.band_noise(data[:, 0], data[:, 1], INTEGRATION_S, 1 / SEARCH_S) * 1e3
 
 
-# DECISION DECK
+# THRESHOLD DECK
 
-def ramp_threshold(text):
-    """Middle of the last 2 mV step that left cmp low and the first that set it."""
-    points = []
+def bisection(text):
+    """(offset in mV, level in mV, cmp) of each run of the bisection in model_threshold.sp."""
+    runs = []
     for line in text.splitlines():
-        found = RAMP.match(line)
+        found = BISECTION.match(line)
         if found:
             try:
-                points.append((float(found.group(2)), float(found.group(3))))
+                runs.append((float(found.group(2)), float(found.group(3)), float(found.group(4)) > 0.5))
             except ValueError:
-                raise RecordError(f"unreadable ramp line {line.strip()!r}") from None
-    if len(points) < 3:
-        raise RecordError("model_decision printed fewer than three ramp decisions")
-    levels = np.array([level for level, _ in points])
-    high = np.array([flag > 0.5 for _, flag in points])
-    if np.any(np.diff(levels) <= 0):
-        raise RecordError("the forced ramp on ota_out does not rise")
-    if high[0] or not high[-1]:
-        raise RecordError(f"the latch threshold lies outside the ramp of {levels[0]:.1f} to {levels[-1]:.1f} mV")
-    first = int(np.argmax(high))
-    if not np.all(high[first:]):
-        raise RecordError("cmp fell again higher up the ramp")
-    return float((levels[first - 1] + levels[first]) / 2)
+                raise RecordError(f"unreadable bisection line {line.strip()!r}") from None
+    if not runs:
+        raise RecordError("model_threshold printed no bisection")
+    if all(high for *_, high in runs) or not any(high for *_, high in runs):
+        raise RecordError("the threshold lies outside the bisection's span: cmp read the same on every run")
+    return runs
 
 
-def drift_offsets(text):
+def threshold_values(text):
+    """Series offset at the threshold, the level there and the integration gain."""
+    bisection(text)
+    values = log_values(text, ("threshold_offset_mv", "threshold_level_mv", "integration_gain", "fit_points"))
+    if values["fit_points"] < LEAST_FIT_POINTS:
+        raise RecordError(f"only {values['fit_points']:.0f} runs lie near the threshold for the gain")
+    if values["integration_gain"] <= 0:
+        raise RecordError(f"the integration gain came out at {values['integration_gain']:.3g}")
+    return values
+
+
+def replay_codes(bit, previous):
+    """Codes of a replayed decision: the one before the previous trial bit was set, the
+    previous trial code, the code that its decision left, and the trial code."""
+    if bit == equations.BITS - 1:
+        return equations.MID_CODE, equations.MID_CODE, equations.MID_CODE, previous | 1 << bit
+    above = 1 << (bit + 1)
+    return previous & ~above, previous | above, previous, previous | 1 << bit
+
+
+def threshold_file(bit, previous, centre_mv, step_mv):
+    earlier, previous_trial, previous, trial = replay_codes(bit, previous)
+    span = SPAN_LSB * step_mv
+    steps = int(np.ceil(np.log2(2 * span / (RESOLUTION_LSB * step_mv))))
+    values = {"replay_bit": bit, "earlier_code": earlier, "previous_trial_code": previous_trial,
+              "previous_code": previous, "trial_code": trial, "offset_centre": centre_mv * 1e-3,
+              "offset_span": span * 1e-3, "bisection_steps": steps, "fit_span": FIT_SPAN_LSB * step_mv * 1e-3}
+    return ".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items()) + "\n"
+
+
+# CALIBRATION DECK
+
+def decision_levels(text):
+    """ota_out - vref before lclk at each of the six decisions, in mV, first bit first."""
     found = {}
     for line in text.splitlines():
-        line_found = DRIFT.match(line)
+        line_found = LEVEL.match(line)
         if line_found:
             try:
-                found[line_found.group(1)] = float(line_found.group(2))
+                number, level = int(line_found.group(1)), float(line_found.group(2))
             except ValueError:
-                raise RecordError(f"unreadable drift line {line.strip()!r}") from None
-    if set(found) != {"0", "70"}:
-        raise RecordError("model_decision printed no offset at 0 and 70 C")
-    return [found["0"], found["70"]]
-
-
-def decision_deck(told, trial, following):
-    deck = model_deck(told, "model_decision")
-    return deck.replace("\n.include drosa_held.spice\n",
-                        f"\n.include drosa_held.spice\n.param trial_code={trial} next_code={following}\n", 1)
+                raise RecordError(f"unreadable decision level {line.strip()!r}") from None
+            if number in found or not np.isfinite(level):
+                raise RecordError(f"unreadable decision level {line.strip()!r}")
+            found[number] = level
+    expected = list(range(1, equations.BITS + 1))
+    if sorted(found) != expected:
+        raise RecordError(f"the calibration printed decision levels {sorted(found)}, not {expected}")
+    return [found[number] for number in expected]
 
 
 # MEASUREMENTS
 
+class Runs:
+    """The model's deck runs in one folder, numbered, with every device dump kept."""
+
+    def __init__(self, told):
+        self.told = told
+        self.folder = Path(told["dir"])
+        self.count = {}
+        self.dumps = []
+
+    def deck(self, deck, codes_file, codes_text, dump):
+        number = self.count[deck] = self.count.get(deck, 0) + 1
+        name = deck if number == 1 else f"{deck}_{number}"
+        (self.folder / codes_file).write_text(codes_text)
+        text = run(model_deck(self.told, deck), name, self.folder)
+        self.dumps.append((self.folder / dump).rename(self.folder / f"devices_{name}.txt"))
+        return text
+
+    def sweep(self, codes, drift_code=-1):
+        """Offsets at each code with the half unit out and in, and the drift at drift_code."""
+        text = self.deck("model_sweep", "sweep_codes.spice",
+                         f".control\nset sweep_codes = ( {' '.join(map(str, codes))} )\n"
+                         f"let drift_code = {drift_code}\n.endc\n", "devices_model.txt")
+        offsets = code_offsets(text)
+        if sorted(offsets) != sorted(codes):
+            raise RecordError(f"model_sweep printed codes {sorted(offsets)}, not {sorted(codes)}")
+        return offsets, (drift_offsets(text) if drift_code >= 0 else None)
+
+    def threshold(self, bit, previous, centre_mv, step_mv):
+        text = self.deck("model_threshold", "threshold_codes.spice",
+                         threshold_file(bit, previous, centre_mv, step_mv), "devices_threshold.txt")
+        return threshold_values(text)
+
+
+def filled(measured, table, half_mv):
+    """Offsets with the half unit out and in at every code: measured where the model has them,
+    from the fitted transfer elsewhere. Only the choice of codes to measure uses the fit."""
+    out = {code: float(table[code]) for code in range(equations.CODES)}
+    half_in = {code: value + half_mv for code, value in out.items()}
+    out.update({code: pair[0] for code, pair in measured.items()})
+    half_in.update({code: pair[1] for code, pair in measured.items()})
+    return out, half_in
+
+
+def smallest(steps):
+    bit, previous, _, _ = min(steps, key=lambda step: abs(step[3]))
+    return bit, previous
+
+
 def measure(told):
-    """Run the three decks and gather the parameter record."""
+    """Run the decks and gather the parameter record."""
     folder = Path(told["dir"])
     header = Path(told["header"]).read_text()
     slopes = kit_slopes(header)
+    runs = Runs(told)
 
-    text = run(model_deck(told), "model_sweep", folder)
-    offsets = sweep_offsets(text)
-    devices = device_dump((folder / "devices_model.txt").read_text(), folder / "devices_model.txt",
-                          ("delvto", "gm", "gmbs", "w", "l", "m"))
+    # static transfer, fitted for the step, range and population
+    measured, _ = runs.sweep([*parameters.SWEEP_CODES, parameters.CHECK_CODE])
+    sweep, check, half = sweep_offsets(measured)
+    devices = device_dump(runs.dumps[0].read_text(), runs.dumps[0], DUMP_SWEEP)
     ratios, spreads, sigmas, gmb = groups(devices, folder / "netlist_model.txt", ROOT / SCHEMATIC, slopes)
+    zero, weights, curve = equations.fit_transfer(parameters.SWEEP_CODES, sweep)
+    table = equations.bend(equations.code_offsets(zero, weights), curve)
+    step = equations.trim_step(table)
+
+    # Replay the decision with the smallest margin, then measure every code that the search
+    # visits with that threshold. The first choice assumes a threshold of zero, so the
+    # replay is made again once if the smallest margin then lies at another decision.
+    threshold = 0.0
+    drifts = {}
+    for _ in range(THRESHOLD_RUNS):
+        out, half_in = filled(measured, table, half)
+        bit, previous = smallest(equations.trials(out, half_in, threshold)[0])
+        trial = replay_codes(bit, previous)[3]
+        found = runs.threshold(bit, previous, threshold - half_in[trial], step)
+        for _ in range(equations.BITS + 2):
+            out, half_in = filled(measured, table, half)
+            threshold = equations.threshold(half_in[trial], found["threshold_offset_mv"])
+            steps, code = equations.trials(out, half_in, threshold)
+            wanted = {trial, code, *(step_trial for _, _, step_trial, _ in steps)}
+            if wanted <= set(measured) and code in drifts:
+                break
+            new, drift = runs.sweep(sorted(wanted - set(measured)) or [code], code)
+            measured.update(new)
+            drifts[code] = drift
+        else:
+            raise RecordError("the predicted search did not settle on measured codes")
+        if smallest(steps) == (bit, previous):
+            break
+
+    band = noise_sigma(folder / "noise_input.txt")
+    reset = equations.reset_noise(found["integration_gain"], gmb, INTEGRATION_S,
+                                  273.15 + float(told["temp"])) * 1e3
     record = {
         "corner": told["corner"],
         "seed": int(told["seed"] or 0),
         "temperature_c": float(told["temp"]),
-        "sweep_offsets_mv": [offsets[code] for code in parameters.SWEEP_CODES],
-        "check_offset_mv": offsets[parameters.CHECK_CODE],
-        "half_step_mv": offsets["half"],
+        "sweep_offsets_mv": sweep,
+        "check_offset_mv": check,
+        "half_step_mv": half,
+        "code_offsets_mv": {str(code): list(pair) for code, pair in sorted(measured.items())},
+        "drift_code": code,
+        "drift_offsets_mv": drifts[code],
         "group_ratios": ratios,
         "group_spreads_mv": spreads,
         "group_sigmas_mv": sigmas,
         "pair_gmb_s": gmb,
+        "noise_mv": float(np.hypot(band, reset)),
+        "replay_bit": bit,
+        "replay_previous_code": previous,
+        "threshold_offset_mv": found["threshold_offset_mv"],
+        "threshold_level_mv": found["threshold_level_mv"],
+        "integration_gain": found["integration_gain"],
         "latch_sigma_mv": latch_sigma(devices, slopes),
         "latch_spread_mv": latch_spread(devices),
     }
-
-    # decision terms and drift at the code that the model holds
-    zero, weights, curve = equations.fit_transfer(parameters.SWEEP_CODES, record["sweep_offsets_mv"])
-    linear = equations.code_offsets(zero, weights)
-    table = equations.bend(linear, curve)
-    trial = int(equations.search(linear, record["half_step_mv"], bend_per_mv=curve))
-    following = trial + 1 if trial < equations.CODES - 1 else trial - 1
-    text = run(decision_deck(told, trial, following), "model_decision", folder)
-    ends = log_values(text, ("trial_end_mv", "next_end_mv"))
-    gain = equations.integration_gain(ends["trial_end_mv"], ends["next_end_mv"], table[trial], table[following])
-    if gain <= 0:
-        raise RecordError(f"the integration gain came out at {gain:.3g}")
-    record["integration_gain"] = gain
-    record["reset_mv"] = equations.reset_error(ends["trial_end_mv"], gain, table[trial], record["half_step_mv"])
-    record["latch_threshold_mv"] = ramp_threshold(text)
-    record["drift_code"] = trial
-    record["drift_offsets_mv"] = drift_offsets(text)
-    band = noise_sigma(folder / "noise_input.txt")
-    reset = equations.reset_noise(gain, gmb, INTEGRATION_S, 273.15 + record["temperature_c"]) * 1e3
-    record["noise_mv"] = float(np.hypot(band, reset))
 
     text = run(transistor_deck(told), "calibration", folder)
     values = log_values(text, ("residual_offset_mv", "offset_untrimmed_mv", "trim_code"))
     record["transistor_code"] = int(round(values["trim_code"]))
     record["transistor_residual_mv"] = values["residual_offset_mv"]
     record["transistor_untrimmed_mv"] = values["offset_untrimmed_mv"]
+    record["transistor_levels_mv"] = decision_levels(text)
     transistor = device_dump((folder / "devices_transistor.txt").read_text(),
                              folder / "devices_transistor.txt", ("delvto",))
-    worst, _ = threshold_check(devices, transistor)
+    worst = 0.0
+    for path in runs.dumps:
+        wanted = DUMP_SWEEP if path.name.startswith("devices_model_sweep") else ("delvto",)
+        worst = max(worst, threshold_check(device_dump(path.read_text(), path, wanted), transistor)[0])
     record["threshold_check_uv"] = worst * 1e6
     return record
 
@@ -279,29 +409,46 @@ def measure(told):
 # FIGURES
 
 def figures(record):
-    """Every figure of the model from one parameter record."""
+    """Every figure of the model from one parameter record, and the margins of each decision."""
     zero, weights, curve = equations.fit_transfer(parameters.SWEEP_CODES, record["sweep_offsets_mv"])
     linear = equations.code_offsets(zero, weights)
     table = equations.bend(linear, curve)
     step = equations.trim_step(table)
-    latch = equations.latch_term(record["latch_threshold_mv"], record["reset_mv"], record["integration_gain"])
 
-    # noise off, against the transistors on the same draw
-    code = int(equations.search(linear, record["half_step_mv"], latch, bend_per_mv=curve))
-    model_residual = float(equations.residual(linear, code, bend_per_mv=curve))
+    # noise off, each decision from the offsets measured at its trial code
+    measured = {int(code): pair for code, pair in record["code_offsets_mv"].items()}
+    out = {code: pair[0] for code, pair in measured.items()}
+    half_in = {code: pair[1] for code, pair in measured.items()}
+    trial = replay_codes(record["replay_bit"], record["replay_previous_code"])[3]
+    if trial not in half_in:
+        raise RecordError(f"the record holds no offset at the replayed trial code {trial}")
+    threshold = equations.threshold(half_in[trial], record["threshold_offset_mv"])
+    steps, code = equations.trials(out, half_in, threshold)
+    static = np.full(equations.CODES, np.nan)
+    halves = np.full(equations.CODES, np.nan)
+    for measured_code, (value, with_half) in measured.items():
+        static[measured_code], halves[measured_code] = value, with_half - value
+    if int(equations.search(static, halves, -threshold)) != code:
+        raise RecordError("the search and its decisions hold different codes")
+    model_residual = out[code]
     agreement = abs(model_residual - record["transistor_residual_mv"]) / step
+
+    # the transistors' margins against the replayed threshold
+    gain = record["integration_gain"]
+    margins = equations.input_margin(record["transistor_levels_mv"], record["threshold_level_mv"], gain) / step
+    margin_min = float(np.min(np.abs(margins)))
+    model_margins = np.array([margin for *_, margin in steps]) / step
 
     # drift with the code held
     cold, hot = record["drift_offsets_mv"]
     drift = (hot - cold) / 70.0 * 1e3
 
-    # population with the noise on, around what the group draws leave
+    # population with the noise on, around what the group draws leave, and the seed's own
+    # latch-pair shift taken out of the threshold
     group_terms = list(zip(record["group_ratios"], record["group_spreads_mv"]))
     explained = equations.offset_before_trim(group_terms)
     sigma = equations.offset_sigma(list(zip(record["group_ratios"], record["group_sigmas_mv"])))
-    gain = record["integration_gain"]
-    latch_mean = equations.latch_term(record["latch_threshold_mv"] - record["latch_spread_mv"],
-                                      record["reset_mv"], gain)
+    latch_mean = -(threshold - record["latch_spread_mv"] / gain)
     residuals = equations.population(linear - explained, curve, record["half_step_mv"], sigma,
                                      latch_mean, record["latch_sigma_mv"] / gain,
                                      record["noise_mv"], POPULATION, POPULATION_SEED)
@@ -309,6 +456,10 @@ def figures(record):
     fit_error = abs(table[parameters.CHECK_CODE] - record["check_offset_mv"])
     values = {
         "agreement_lsb": agreement,
+        "code_miss": equations.code_miss(code, record["transistor_code"], margin_min),
+        "code_difference": code - record["transistor_code"],
+        "margin_min_lsb": margin_min,
+        "model_margin_min_lsb": float(np.min(np.abs(model_margins))),
         "trim_step_mv": step,
         "trim_range_mv": equations.trim_range(table),
         "drift_uv_per_c": drift,
@@ -326,10 +477,10 @@ def figures(record):
         "dnl_max_steps": float(np.max(np.abs(equations.dnl(table)))),
         "bend_per_v": curve * 1e3,
         "half_step_mv": record["half_step_mv"],
+        "threshold_mv": threshold,
+        "threshold_level_mv": record["threshold_level_mv"],
         "integration_gain": gain,
-        "latch_threshold_mv": record["latch_threshold_mv"],
-        "reset_mv": record["reset_mv"],
-        "decision_term_mv": latch,
+        "replay_bit": record["replay_bit"],
         "noise_uv": record["noise_mv"] * 1e3,
         "fit_error_uv": fit_error * 1e3,
         "drift_code": record["drift_code"],
@@ -337,18 +488,35 @@ def figures(record):
     }
     for name, (ratio, spread) in zip(parameters.GROUPS, group_terms):
         values[f"offset_{name}_mv"] = equations.group_offset(ratio, spread)
-    return values, residuals
+    decisions = {"model": model_margins, "transistor": margins}
+    return values, residuals, decisions
+
+
+def trial_codes(code):
+    """Trial code of each decision of a search that held code, first bit first."""
+    return [(code >> bit << bit) | 1 << bit for bit in range(equations.BITS - 1, -1, -1)]
+
+
+def decision_lines(record, values, margins):
+    """One line a decision, not a figure: the bit, and the trial code and margin in steps of
+    the model and of the transistors."""
+    lines = ["decision_margin_lsb bit model_trial model transistor_trial transistor"]
+    rows = zip(range(equations.BITS - 1, -1, -1), trial_codes(values["code_model"]), margins["model"],
+               trial_codes(record["transistor_code"]), margins["transistor"])
+    for bit, model_trial, model, transistor_trial, transistor in rows:
+        lines.append(f"decision_margin_lsb {bit} {model_trial} {model:.4f} {transistor_trial} {transistor:.4f}")
+    return lines
 
 
 def offset_groups(told):
     """Offset at code 32 and each group's part of it, from the sweep deck alone."""
     folder = Path(told["dir"])
     slopes = kit_slopes(Path(told["header"]).read_text())
-    offsets = sweep_offsets(run(model_deck(told), "model_sweep", folder))
-    devices = device_dump((folder / "devices_model.txt").read_text(), folder / "devices_model.txt",
-                          ("delvto", "gm", "gmbs", "w", "l", "m"))
+    runs = Runs(told)
+    offsets, _ = runs.sweep([*parameters.SWEEP_CODES, parameters.CHECK_CODE])
+    devices = device_dump(runs.dumps[0].read_text(), runs.dumps[0], DUMP_SWEEP)
     ratios, spreads, sigmas, _ = groups(devices, folder / "netlist_model.txt", ROOT / SCHEMATIC, slopes)
-    values = {"offset_code32_mv": offsets[equations.MID_CODE],
+    values = {"offset_code32_mv": offsets[equations.MID_CODE][0],
               "offset_groups_mv": equations.offset_before_trim(list(zip(ratios, spreads))),
               "offset_sigma_mv": equations.offset_sigma(list(zip(ratios, sigmas)))}
     for name, ratio, spread, sigma in zip(parameters.GROUPS, ratios, spreads, sigmas):
@@ -364,6 +532,7 @@ def main(argv=None):
     parser.add_argument("--offset-only", action="store_true",
                         help="the offset at code 32 and its groups, from the sweep deck alone")
     args = parser.parse_args(argv)
+    decisions = []
     try:
         if args.offset_only:
             values = offset_groups(signoff_environment())
@@ -374,7 +543,8 @@ def main(argv=None):
                 told = signoff_environment()
                 record = measure(told)
                 parameters.write(record, Path(told["dir"]) / "model_parameters.json")
-            values, residuals = figures(record)
+            values, residuals, margins = figures(record)
+            decisions = decision_lines(record, values, margins)
             if not args.record:
                 np.savetxt(Path(told["dir"]) / "population.txt", residuals, fmt="%.5f")
     except (RecordError, SimulationError, ValueError) as error:
@@ -382,6 +552,7 @@ def main(argv=None):
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    print(*decisions, sep="\n")
     return 0
 
 

@@ -6,6 +6,11 @@ CODES = 1 << BITS
 MID_CODE = CODES // 2
 BOLTZMANN = 1.380649e-23
 
+# Largest error of the decision threshold that the threshold deck has shown, in steps, between
+# the chosen tolerances and ones ten times tighter. A code that differs where the transistors'
+# smallest margin is below it does not count as a miss.
+THRESHOLD_ERROR_LSB = 0.01
+
 
 # OFFSET BEFORE TRIM
 
@@ -96,25 +101,48 @@ def trim_range(offsets_mv):
 # SEARCH
 
 def decision(offset_mv, half_step_mv, latch_mv, noise_mv):
-    """cmp of one compare, high where ota_out ends above vref, which clears the trial bit."""
+    """cmp of one compare, high where ota_out ends above vref, which clears the trial bit.
+    latch_mv is minus the decision threshold."""
     return offset_mv + half_step_mv + latch_mv + noise_mv > 0
 
 
 def search(linear_mv, half_step_mv, latch_mv=0.0, noise_mv=None, base_mv=0.0, bend_per_mv=0.0):
     """Held code of the six-bit search from code 32. linear_mv holds the DAC current at every
     code in offset units; base_mv (one value a part) shifts it for each part of a population,
-    latch_mv is the latch's input-referred threshold, and noise_mv holds one draw a part and
-    a bit."""
+    half_step_mv is one value or one a code, latch_mv is minus the decision threshold, and
+    noise_mv holds one draw a part and a bit."""
     base = np.asarray(base_mv, dtype=float)
     latch = np.asarray(latch_mv, dtype=float)
     linear = np.asarray(linear_mv, dtype=float)
+    half = np.asarray(half_step_mv, dtype=float)
     code = np.full(np.broadcast(base, latch).shape, MID_CODE, dtype=int)
     for bit in range(BITS - 1, -1, -1):
         code = code | (1 << bit)
         noise = 0.0 if noise_mv is None else noise_mv[..., BITS - 1 - bit]
         offset = bend(linear[code] + base, bend_per_mv)
-        code = np.where(decision(offset, half_step_mv, latch, noise), code & ~(1 << bit), code)
+        code = np.where(decision(offset, half[code] if half.ndim else half, latch, noise),
+                        code & ~(1 << bit), code)
     return code
+
+
+def trials(offset_out_mv, offset_in_mv, threshold_mv):
+    """Each decision of one part's search from code 32 as (bit, previous code, trial code,
+    margin), and the held code. The offsets map a code to the offset with the half unit out
+    and in; the margin is the offset at the trial code with the half unit in less the
+    threshold, so a positive margin clears the trial bit. A code that the search visits and
+    the maps lack fails."""
+    code = MID_CODE
+    steps = []
+    for bit in range(BITS - 1, -1, -1):
+        trial = code | (1 << bit)
+        if trial not in offset_in_mv:
+            raise ValueError(f"no offset at code {trial}, which the search visits")
+        margin = offset_in_mv[trial] - threshold_mv
+        steps.append((bit, code, trial, margin))
+        code = trial & ~(1 << bit) if margin > 0 else trial
+    if code not in offset_out_mv:
+        raise ValueError(f"no offset at code {code}, which the search holds")
+    return steps, code
 
 
 def residual(linear_mv, code, base_mv=0.0, bend_per_mv=0.0):
@@ -124,24 +152,25 @@ def residual(linear_mv, code, base_mv=0.0, bend_per_mv=0.0):
 
 # DECISION TERMS
 
-def integration_gain(trial_end_mv, next_end_mv, trial_offset_mv, next_offset_mv):
-    """Gain from input offset to ota_out - vref at the end of one integration, from two
-    integrations one code apart."""
-    if trial_offset_mv == next_offset_mv:
-        raise ValueError("the two integrations have the same offset")
-    return (next_end_mv - trial_end_mv) / (next_offset_mv - trial_offset_mv)
+def threshold(offset_in_mv, series_offset_mv):
+    """Decision threshold as an offset with the half unit in: the offset at the replayed trial
+    code plus the series offset at which cmp flips there. The series source adds to the
+    follower's offset, v(out) - v(inp)."""
+    return offset_in_mv + series_offset_mv
 
 
-def reset_error(trial_end_mv, gain, trial_offset_mv, half_step_mv):
-    """What ota_out - vref holds at the end of an integration that no input offset explains:
-    the step that the rst edge leaves and where the reset left ota_out."""
-    return trial_end_mv - gain * (trial_offset_mv + half_step_mv)
+def input_margin(level_mv, threshold_level_mv, gain):
+    """A decision's margin referred to the input: how far ota_out - vref before lclk lay from
+    its level at the threshold, over the integration gain. Positive clears the trial bit."""
+    if gain <= 0:
+        raise ValueError(f"the integration gain must be positive, got {gain}")
+    return (np.asarray(level_mv, dtype=float) - threshold_level_mv) / gain
 
 
-def latch_term(threshold_mv, reset_mv, gain):
-    """Latch threshold and reset step referred to the input. cmp goes high once ota_out -
-    vref passes the threshold, so a positive threshold acts as a negative input offset."""
-    return (reset_mv - threshold_mv) / gain
+def code_miss(model_code, transistor_code, margin_min_lsb):
+    """1 where the codes differ and the transistors' smallest margin exceeds the threshold
+    error, else 0."""
+    return int(model_code != transistor_code and margin_min_lsb > THRESHOLD_ERROR_LSB)
 
 
 def band_noise(frequency_hz, density_v, window_s, lowest_hz):

@@ -5,7 +5,6 @@ from pathlib import Path
 from measure.record import RecordError
 
 
-
 # CONTROLLER HELD BY SOURCES
 
 def logical_lines(text):
@@ -30,20 +29,23 @@ def subcircuit(lines, cell):
     return starts[0], ends[0]
 
 
-def held_controller(top_text, analog_text, probes=("ota_out",)):
+def held_controller(top_text, analog_text, probes=("ota_out",), offset=False):
     """drosa and drosa_analog as drosa_held and drosa_analog_held: the XSPICE controller and
     bridges taken out, the analog sides of the output bridge made ports so that a deck holds
     every control line with a source, and the probed nets of drosa_analog brought out as
-    ports too. Every other line, and so the order of the kit devices, is kept."""
+    ports too. Every other line, and so the order of the kit devices, is kept. With offset,
+    a source of {offset} volts sits between the switches' inp_int and the core's."""
     lines = logical_lines(analog_text)
     start, end = subcircuit(lines, "drosa_analog")
     header = lines[start].split()
     missing = [net for net in probes if not any(net in line.split() for line in lines[start + 1:end])]
     if missing:
         raise RecordError(f"drosa_analog has no net {missing[0]}")
+    body = [line for line in lines[start + 1:end] if line.strip() and not line.startswith("*")]
+    if offset:
+        body = series_offset(body)
     analog = [" ".join(["".join(header[:1]), "drosa_analog_held", *header[2:], *probes]),
-              *(line for line in lines[start + 1:end] if line.strip() and not line.startswith("*")),
-              ".ends drosa_analog_held"]
+              *body, ".ends drosa_analog_held"]
 
     lines = logical_lines(top_text)
     start, end = subcircuit(lines, "drosa")
@@ -72,6 +74,21 @@ def held_controller(top_text, analog_text, probes=("ota_out",)):
     top = [" ".join(header[:1] + ["drosa_held"] + header[2:] + controls + list(probes)),
            *kept, ".ends drosa_held"]
     return "\n".join(analog + [""] + top) + "\n", controls
+
+
+def series_offset(body):
+    """Body lines of drosa_analog with the core's inp_int moved to inp_core and a source from
+    inp_int to it. A voltage source draws no mismatch, so every kit device keeps its draw."""
+    cores = [n for n, line in enumerate(body) if line.split()[-1].lower() == "drosa_core"]
+    if len(cores) != 1:
+        raise RecordError(f"expected one instance of drosa_core in drosa_analog, found {len(cores)}")
+    tokens = body[cores[0]].split()
+    if tokens.count("inp_int") != 1:
+        raise RecordError("the instance of drosa_core does not take inp_int once")
+    tokens[tokens.index("inp_int")] = "inp_core"
+    body = list(body)
+    body[cores[0]] = " ".join(tokens)
+    return body + ["voffset inp_core inp_int {offset}"]
 
 
 # DECKS

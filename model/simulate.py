@@ -7,6 +7,7 @@ from model.netlist import assemble, held_controller, log_errors
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF_KEYS = ("DIR", "HEADER", "NETLIST", "CORNER", "TEMP", "VDD")
+HELD = {"drosa_held.spice": False, "drosa_held_offset.spice": True}   # file, series offset source
 
 
 class SimulationError(RuntimeError):
@@ -50,8 +51,10 @@ def transistor_deck(told):
 
 def model_deck(told, name="model_sweep"):
     """A deck of the model's own, with the controller of spice/drosa.spice held by sources."""
-    held, _ = held_controller((ROOT / "spice/drosa.spice").read_text(),
-                              (ROOT / "spice/drosa_analog.spice").read_text())
-    (Path(told["dir"]) / "drosa_held.spice").write_text(held)
+    top = (ROOT / "spice/drosa.spice").read_text()
+    analog = (ROOT / "spice/drosa_analog.spice").read_text()
+    for file, offset in HELD.items():
+        held, _ = held_controller(top, analog, offset=offset)
+        (Path(told["dir"]) / file).write_text(held)
     body = (ROOT / f"benches/{name}.sp").read_text()
     return assemble(body, told["header"], told["netlist"], ROOT)

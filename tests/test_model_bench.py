@@ -1,5 +1,6 @@
+import copy
 import json
-import shutil
+import re
 from pathlib import Path
 
 import numpy as np
@@ -11,20 +12,115 @@ from model import bench, equations, netlist, parameters
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 
+# FIGURES OF THE RECORDED RUN
+# model_parameters.json is the record of `signoff sim signoff/drosa.toml model --corner tt
+# --samples 0` on the extracted core. The figures below are worked from its fields by hand.
+STEP_MV = 1.01999                          # trim_step_mv, from the fit of the nine codes
+THRESHOLD_MV = -0.374397 + 0.328079        # offset at code 32 with the half unit in, plus the series offset
+LEVEL_MV = -4.21413                        # threshold_level_mv
+GAIN = 90.3246                             # integration_gain
+RESIDUAL_3SIGMA_MV = 0.910691              # population of the record, seed 1
+RESIDUAL_MEAN_MV = -0.045439
 
-# PARAMETER RECORD
 
-def test_record_gives_every_figure():
-    values, residuals = bench.figures(parameters.read(CASES / "model_parameters.json"))
-    assert values["code_model"] == 33
-    assert values["agreement_lsb"] < 0.1
-    assert values["drift_uv_per_c"] == pytest.approx((0.42 - 0.2) / 70 * 1e3)
-    assert 0.9 < values["trim_step_mv"] < 1.1
+def recorded():
+    return parameters.read(CASES / "model_parameters.json")
+
+
+def transistors_held(record, code, last_level_mv, residual_mv):
+    """A record built from the recorded run by changing the transistors' side alone: their
+    held code, the level before lclk at the last decision and their residual."""
+    record = copy.deepcopy(record)
+    record["transistor_code"] = code
+    record["transistor_levels_mv"][-1] = last_level_mv
+    record["transistor_residual_mv"] = residual_mv
+    return parameters.check(record)
+
+
+def margin_lsb(level_mv):
+    return (level_mv - LEVEL_MV) / GAIN / STEP_MV
+
+
+def test_recorded_run_gives_every_figure():
+    values, residuals, margins = bench.figures(recorded())
+    assert values["code_model"] == values["code_transistor"] == 32
+    assert values["threshold_mv"] == pytest.approx(THRESHOLD_MV, abs=1e-9)
+    assert values["agreement_lsb"] == pytest.approx(abs(0.135059 - 0.135306) / STEP_MV, rel=1e-4)
+    assert values["margin_min_lsb"] == pytest.approx(abs(margin_lsb(-33.8312)), rel=1e-4)
+    assert values["model_margin_min_lsb"] == pytest.approx((0.374397 + THRESHOLD_MV) / STEP_MV, rel=1e-4)
+    assert values["code_miss"] == 0
+    assert values["drift_uv_per_c"] == pytest.approx((0.228781 - 0.0901094) / 70 * 1e3)
+    assert values["trim_step_mv"] == pytest.approx(STEP_MV, rel=1e-5)
+    assert values["residual_3sigma_mv"] == pytest.approx(RESIDUAL_3SIGMA_MV, rel=1e-4)
+    assert values["residual_mean_mv"] == pytest.approx(RESIDUAL_MEAN_MV, rel=1e-4)
     assert residuals.size == bench.POPULATION
+    assert margins["model"] == pytest.approx(
+        (np.array([-0.374397, 15.9957, 7.79028, 3.70322, 1.66327, 0.644161]) - THRESHOLD_MV) / STEP_MV, rel=1e-4)
+
+
+def test_transistors_one_code_up_is_a_miss():
+    # Constructed from the recorded run: the transistors keep bit 0 with ota_out 32 mV below
+    # vref before lclk, hold 33 and leave 1.1545 mV. The model's side is the record's.
+    record = transistors_held(recorded(), 33, -32.0, 1.1545)
+    values, residuals, margins = bench.figures(record)
+    assert values["code_model"] == 32
+    assert values["code_transistor"] == 33
+    assert values["code_difference"] == -1
+    assert values["agreement_lsb"] == pytest.approx(abs(0.135059 - 1.1545) / STEP_MV, rel=1e-4)
+    assert values["margin_min_lsb"] == pytest.approx(abs(margin_lsb(-32.0)), rel=1e-4)
+    assert values["code_miss"] == 1
+    assert margins["transistor"][-1] == pytest.approx(margin_lsb(-32.0), rel=1e-4)
+    assert values["threshold_mv"] == pytest.approx(THRESHOLD_MV, abs=1e-9)
+    assert values["residual_3sigma_mv"] == pytest.approx(RESIDUAL_3SIGMA_MV, rel=1e-4)
+    assert values["residual_mean_mv"] == pytest.approx(RESIDUAL_MEAN_MV, rel=1e-4)
+
+
+def test_transistors_below_the_threshold_error_are_no_miss():
+    # Constructed from the recorded run: the transistors keep bit 0 with ota_out 0.3 mV below
+    # its level at the threshold, a margin of 0.003 step, and hold 33.
+    record = transistors_held(recorded(), 33, LEVEL_MV - 0.3, 1.1545)
+    values, _, _ = bench.figures(record)
+    assert values["code_difference"] == -1
+    assert values["margin_min_lsb"] == pytest.approx(0.3 / GAIN / STEP_MV, rel=1e-4)
+    assert values["margin_min_lsb"] < equations.THRESHOLD_ERROR_LSB
+    assert values["code_miss"] == 0
+
+
+def test_threshold_moves_the_model_code():
+    # Constructed from the recorded run: a series offset of 1.072397 mV at the threshold puts
+    # it at +0.698 mV, above the 0.644 mV of code 33 with the half unit in, so bit 0 is kept.
+    record = copy.deepcopy(recorded())
+    record["threshold_offset_mv"] = 1.072397
+    values, _, margins = bench.figures(parameters.check(record))
+    assert values["threshold_mv"] == pytest.approx(0.698, abs=1e-9)
+    assert values["code_model"] == 33
+    assert values["residual_model_mv"] == pytest.approx(1.1539)
+    assert margins["model"][-1] == pytest.approx((0.644161 - 0.698) / STEP_MV, rel=1e-4)
+
+
+def test_population_takes_out_the_seed_latch_shift():
+    # With the seed's latch pair shifted by exactly the threshold, the population decides at
+    # zero, as it does for a record whose threshold is zero with no shift.
+    shifted = copy.deepcopy(recorded())
+    shifted["latch_spread_mv"] = THRESHOLD_MV * GAIN
+    centred = copy.deepcopy(recorded())
+    centred["threshold_offset_mv"] = 0.374397
+    _, first, _ = bench.figures(parameters.check(shifted))
+    _, second, _ = bench.figures(parameters.check(centred))
+    assert np.allclose(first, second, atol=1e-9)
+    _, unshifted, _ = bench.figures(recorded())
+    assert not np.allclose(first, unshifted, atol=1e-3)
+
+
+def test_record_without_a_visited_code_fails():
+    record = copy.deepcopy(recorded())
+    del record["code_offsets_mv"]["33"]
+    with pytest.raises(ValueError, match="no offset at code 33"):
+        bench.figures(parameters.check(record))
 
 
 @pytest.mark.parametrize("case, message", [
-    ("model_parameters_missing.json", "lacks latch_threshold_mv"),
+    ("model_parameters_missing.json", "lacks threshold_level_mv"),
     ("model_parameters_garbled.json", "garbled sweep_offsets_mv"),
     ("model_parameters_cut.json", "unreadable parameter record"),
     ("no_such_record.json", "no parameter record"),
@@ -43,77 +139,160 @@ def test_unknown_field_fails(tmp_path):
         parameters.read(path)
 
 
-def test_code_out_of_range_fails(tmp_path):
+@pytest.mark.parametrize("name, value, message", [
+    ("transistor_code", 64, "transistor_code must be a code"),
+    ("replay_bit", 6, "replay_bit must be a bit"),
+    ("transistor_levels_mv", [1.0] * 5, "garbled transistor_levels_mv"),
+    ("code_offsets_mv", {"33": [1.0]}, "garbled code_offsets_mv"),
+    ("code_offsets_mv", {"64": [1.0, 0.5]}, "garbled code_offsets_mv"),
+])
+def test_field_out_of_range_fails(name, value, message):
     record = json.loads((CASES / "model_parameters.json").read_text())
-    record["transistor_code"] = 64
-    with pytest.raises(RecordError, match="transistor_code must be a code"):
+    record[name] = value
+    with pytest.raises(RecordError, match=message):
         parameters.check(record)
 
 
 def test_bad_record_ends_the_command_non_zero(capsys):
     assert bench.main(["--record", str(CASES / "model_parameters_missing.json")]) == 1
-    assert "lacks latch_threshold_mv" in capsys.readouterr().err
+    assert "lacks threshold_level_mv" in capsys.readouterr().err
 
 
-def test_record_prints_figures(capsys):
+def test_record_prints_figures_and_one_data_line_a_decision(capsys):
     assert bench.main(["--record", str(CASES / "model_parameters.json")]) == 0
-    printed = capsys.readouterr().out
-    assert "agreement_lsb = " in printed and "residual_3sigma_mv = " in printed
+    printed = capsys.readouterr().out.splitlines()
+    figures = [line for line in printed if re.match(r"^\w+ = \S+$", line)]
+    assert {"agreement_lsb", "code_miss", "code_difference", "margin_min_lsb"} <= {line.split()[0] for line in figures}
+    decisions = [line.split() for line in printed if line.startswith("decision_margin_lsb ")]
+    assert [row[1] for row in decisions[1:]] == ["5", "4", "3", "2", "1", "0"]
+    assert decisions[-1][2:] == ["33", f"{(0.644161 - THRESHOLD_MV) / STEP_MV:.4f}", "33",
+                                 f"{margin_lsb(57.9647):.4f}"]
 
 
-# DECK LOGS
+# SWEEP DECK
 
-def test_sweep_offsets_by_code():
-    offsets = bench.sweep_offsets((CASES / "model_sweep_log.txt").read_text())
-    assert offsets[0] == pytest.approx(-33.8514)
-    assert offsets[16] == pytest.approx(-17.3691)
-    assert offsets[32] == pytest.approx(-0.770641)
-    assert offsets["half"] == pytest.approx(-1.2863 + 0.770642)
+def test_code_offsets_out_and_in():
+    offsets = bench.code_offsets((CASES / "model_sweep_log.txt").read_text())
+    assert offsets[0] == (-32.2391, -32.7425)
+    assert offsets[21] == (-11.0384, -11.5451)
+    sweep, check, half = bench.sweep_offsets(offsets)
+    assert sweep[0] == 0.135059 and sweep[-1] == 32.0328
+    assert check == -11.0384
+    assert half == pytest.approx(-0.374397 - 0.135059)
 
 
 def test_sweep_with_a_missing_code_fails():
-    text = (CASES / "model_sweep_log.txt").read_text().replace("offset_mv code63", "offset code63")
-    with pytest.raises(RecordError, match="no offset at code63"):
-        bench.sweep_offsets(text)
+    text = (CASES / "model_sweep_log.txt").read_text().replace("offset_mv 63 ", "offset 63 ")
+    with pytest.raises(RecordError, match="no offset at code 63"):
+        bench.sweep_offsets(bench.code_offsets(text))
 
 
-def test_sweep_with_two_offsets_at_code_32_fails():
-    text = (CASES / "model_sweep_log.txt").read_text().replace("offset_mv code32 -0.770642", "offset_mv code32 -0.9")
-    with pytest.raises(RecordError, match="two different offsets"):
-        bench.sweep_offsets(text)
+@pytest.mark.parametrize("line, message", [
+    ("offset_mv 32 0.1 0.2", "code 32 twice"),
+    ("offset_mv 33 1.15 nan", "unreadable offset line"),
+    ("offset_mv 33 1.15 x", "unreadable offset line"),
+    ("offset_mv 64 1.15 0.6", "unreadable offset line"),
+])
+def test_garbled_sweep_line_fails(line, message):
+    text = (CASES / "model_sweep_log.txt").read_text() + line + "\n"
+    with pytest.raises(RecordError, match=message):
+        bench.code_offsets(text)
 
 
-def test_ramp_threshold_between_the_last_low_and_first_high():
-    assert bench.ramp_threshold((CASES / "model_decision_log.txt").read_text()) == pytest.approx(-8.985)
-
-
-def test_ramp_that_never_sets_cmp_fails():
-    text = (CASES / "model_decision_log.txt").read_text()
-    text = "\n".join(line[:-1] + "0" if line.startswith("ramp_decision") else line for line in text.splitlines())
-    with pytest.raises(RecordError, match="outside the ramp"):
-        bench.ramp_threshold(text)
-
-
-def test_ramp_that_falls_back_fails():
-    lines = (CASES / "model_decision_log.txt").read_text().splitlines()
-    lines = [line[:-1] + "0" if line.startswith("ramp_decision 20 ") else line for line in lines]
-    with pytest.raises(RecordError, match="fell again"):
-        bench.ramp_threshold("\n".join(lines))
+def test_sweep_without_offsets_fails():
+    with pytest.raises(RecordError, match="no offset"):
+        bench.code_offsets("offset at code 32\n")
 
 
 def test_drift_offsets_at_both_ends():
-    assert bench.drift_offsets((CASES / "model_decision_log.txt").read_text()) == [0.2014, 0.4203]
+    assert bench.drift_offsets((CASES / "model_sweep_path_log.txt").read_text()) == [0.0901094, 0.228781]
 
 
 def test_drift_without_70c_fails():
-    text = (CASES / "model_decision_log.txt").read_text().replace("drift_offset_mv 70", "drift 70")
+    text = (CASES / "model_sweep_path_log.txt").read_text().replace("drift_offset_mv 70", "drift 70")
     with pytest.raises(RecordError, match="0 and 70 C"):
         bench.drift_offsets(text)
 
 
+# THRESHOLD DECK
+
+def test_threshold_values_from_the_log():
+    values = bench.threshold_values((CASES / "model_threshold_log.txt").read_text())
+    assert values["threshold_offset_mv"] == 0.328079
+    assert values["threshold_level_mv"] == LEVEL_MV
+    assert values["integration_gain"] == GAIN
+
+
+def test_bisection_that_never_sets_cmp_fails():
+    text = re.sub(r"(?m)^(bisection \S+ \S+ \S+) 1$", r"\1 0", (CASES / "model_threshold_log.txt").read_text())
+    with pytest.raises(RecordError, match="outside the bisection's span"):
+        bench.threshold_values(text)
+
+
+def test_threshold_without_its_level_fails():
+    text = (CASES / "model_threshold_log.txt").read_text().replace("threshold_level_mv", "level")
+    with pytest.raises(RecordError, match="no threshold_level_mv"):
+        bench.threshold_values(text)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("fit_points", "2", "only 2 runs"),
+    ("integration_gain", "-90.3", "integration gain came out"),
+])
+def test_threshold_with_a_bad_fit_fails(name, value, message):
+    text = re.sub(rf"(?m)^{name} = .*$", f"{name} = {value}", (CASES / "model_threshold_log.txt").read_text())
+    with pytest.raises(RecordError, match=message):
+        bench.threshold_values(text)
+
+
+@pytest.mark.parametrize("bit, previous, codes", [
+    (5, 32, (32, 32, 32, 32)),
+    (0, 32, (32, 34, 32, 33)),
+    (2, 40, (32, 40, 40, 44)),
+    (2, 32, (32, 40, 32, 36)),
+])
+def test_replay_codes(bit, previous, codes):
+    assert bench.replay_codes(bit, previous) == codes
+
+
+def test_threshold_file_resolves_a_thousandth_of_a_step():
+    text = bench.threshold_file(0, 32, -0.7, 0.9)
+    values = dict(item.split("=") for item in text.split()[1:])
+    assert values["trial_code"] == "33" and values["previous_trial_code"] == "34"
+    assert float(values["offset_centre"]) == pytest.approx(-0.7e-3)
+    span = 2 * float(values["offset_span"])
+    assert span / 2 ** int(values["bisection_steps"]) <= 0.001 * 0.9e-3
+    assert span / 2 ** (int(values["bisection_steps"]) - 1) > 0.001 * 0.9e-3
+
+
+# CALIBRATION DECK
+
+def test_decision_levels_first_bit_first():
+    assert bench.decision_levels((CASES / "calibration_log.txt").read_text()) == [
+        -33.8312, 522.863, 474.888, 322.783, 148.988, 57.9647]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("decision_level_mv 4 ", "decision level 4 ", r"not \[1, 2, 3, 4, 5, 6\]"),
+    ("decision_level_mv 6 ", "decision_level_mv 5 ", "unreadable decision level"),
+    ("decision_level_mv 2 522.863", "decision_level_mv 2 nan", "unreadable decision level"),
+])
+def test_garbled_decision_levels_fail(old, new, message):
+    text = (CASES / "calibration_log.txt").read_text().replace(old, new)
+    with pytest.raises(RecordError, match=message):
+        bench.decision_levels(text)
+
+
+def test_trial_codes_of_a_held_code():
+    assert bench.trial_codes(33) == [32, 48, 40, 36, 34, 33]
+    assert bench.trial_codes(0) == [32, 16, 8, 4, 2, 1]
+
+
+# DECK LOGS
+
 def test_log_values_missing_name_fails():
-    with pytest.raises(RecordError, match="no next_end_mv"):
-        netlist.log_values("trial_end_mv = 1.0\n", ("trial_end_mv", "next_end_mv"))
+    with pytest.raises(RecordError, match="no integration_gain"):
+        netlist.log_values("threshold_level_mv = 1.0\n", ("threshold_level_mv", "integration_gain"))
 
 
 def test_log_errors_found():
@@ -173,9 +352,9 @@ def test_header_without_the_kit_models_fails():
 
 # HELD CONTROLLER
 
-def held():
+def held(offset=False):
     return netlist.held_controller((ROOT / "spice/drosa.spice").read_text(),
-                                   (ROOT / "spice/drosa_analog.spice").read_text())
+                                   (ROOT / "spice/drosa_analog.spice").read_text(), offset=offset)
 
 
 def instances(text, cell):
@@ -184,15 +363,32 @@ def instances(text, cell):
     return [line.split()[0] for line in lines[start + 1:end] if line.strip() and not line.startswith("*")]
 
 
-def test_held_controller_keeps_every_kit_instance_in_order():
-    text, controls = held()
+@pytest.mark.parametrize("offset", [False, True])
+def test_held_controller_keeps_every_kit_instance_in_order(offset):
+    text, controls = held(offset)
     original = [name for name in instances((ROOT / "spice/drosa.spice").read_text(), "drosa")
                 if not name.lower().startswith(("a", ".model"))]
     assert instances(text, "drosa_held") == original
-    assert instances(text, "drosa_analog_held") == instances(
-        (ROOT / "spice/drosa_analog.spice").read_text(), "drosa_analog")
+    analog = instances((ROOT / "spice/drosa_analog.spice").read_text(), "drosa_analog")
+    assert instances(text, "drosa_analog_held") == analog + ["voffset"] * offset
     assert controls[:2] == ["l_en_bias", "l_cal"] and len(controls) == 12
     assert "d_cosim" not in text and "abridge" not in text
+
+
+def test_offset_source_feeds_the_core_alone():
+    text, _ = held(True)
+    lines = netlist.logical_lines(text)
+    core = next(line.split() for line in lines if line.split() and line.split()[-1] == "drosa_core")
+    switches = next(line.split() for line in lines if line.split() and line.split()[-1] == "drosa_switches")
+    assert core[3] == "inp_core" and "inp_int" not in core
+    assert "inp_int" in switches
+    assert "voffset inp_core inp_int {offset}" in lines
+
+
+def test_offset_without_a_core_instance_fails():
+    analog = (ROOT / "spice/drosa_analog.spice").read_text().replace(" drosa_core\n", " drosa_ota\n")
+    with pytest.raises(RecordError, match="one instance of drosa_core"):
+        netlist.held_controller((ROOT / "spice/drosa.spice").read_text(), analog, offset=True)
 
 
 def test_held_controller_without_its_bridge_fails():
@@ -221,7 +417,12 @@ def test_bench_decks_hold_the_same_top_level_order():
     def order(name):
         lines = (ROOT / f"benches/{name}.sp").read_text().splitlines()
         return [line.split()[0] for line in lines if line.startswith("x")]
-    assert order("model_sweep") == order("calibration") == order("model_decision")
+    assert order("model_sweep") == order("calibration") == order("model_threshold")
+
+
+@pytest.mark.parametrize("name", ["model_sweep", "model_threshold"])
+def test_model_decks_take_the_shared_tolerances(name):
+    assert ".include $ROOT/benches/tolerances.spice" in (ROOT / f"benches/{name}.sp").read_text().splitlines()
 
 
 def test_command_outside_signoff_fails(monkeypatch, capsys):

@@ -156,45 +156,64 @@ def test_population_is_repeatable_and_centred():
 
 # DECISION TERMS
 
-def test_integration_gain_from_two_codes():
-    assert equations.integration_gain(10.0, 90.0, 0.1, 1.1) == pytest.approx(80.0)
+def test_threshold_adds_the_series_offset():
+    assert equations.threshold(-0.374397, 0.328079) == pytest.approx(-0.046318)
+    assert equations.threshold(0.644161, -0.692988) == pytest.approx(-0.048827)
 
 
-def test_integration_gain_needs_two_offsets():
-    with pytest.raises(ValueError, match="same offset"):
-        equations.integration_gain(10.0, 90.0, 0.1, 0.1)
+def test_input_margin_is_the_level_over_the_gain():
+    margins = equations.input_margin([-33.8312, 57.9647], -4.21413, 90.3246)
+    assert margins == pytest.approx([(-33.8312 + 4.21413) / 90.3246, (57.9647 + 4.21413) / 90.3246])
 
 
-def test_reset_error_is_what_the_offset_leaves():
-    assert equations.reset_error(10.0, 80.0, 0.6, -0.5) == pytest.approx(2.0)
+def test_input_margin_without_gain_fails():
+    with pytest.raises(ValueError, match="must be positive"):
+        equations.input_margin([1.0], 0.0, 0.0)
 
 
-def test_positive_latch_threshold_acts_as_negative_offset():
-    assert equations.latch_term(8.0, 0.0, 80.0) == pytest.approx(-0.1)
-    assert equations.latch_term(0.0, 8.0, 80.0) == pytest.approx(0.1)
+@pytest.mark.parametrize("model, transistor, margin, miss", [
+    (32, 33, 0.3, 1),
+    (33, 32, 0.3, 1),
+    (32, 33, 0.005, 0),
+    (32, 33, equations.THRESHOLD_ERROR_LSB, 0),
+    (32, 32, 0.3, 0),
+])
+def test_code_miss_needs_a_decided_difference(model, transistor, margin, miss):
+    assert equations.code_miss(model, transistor, margin) == miss
 
 
-def test_white_noise_in_one_integration():
-    # white density e gives e / sqrt(2 T) over the whole band
-    frequency = np.linspace(1.0, 200e6, 2_000_001)
-    density = np.full(frequency.size, 10e-9)
-    value = equations.band_noise(frequency, density, 1e-6, 1.0)
-    assert value == pytest.approx(10e-9 / np.sqrt(2e-6), rel=0.01)
+def measured(offset, half=-0.5, codes=range(equations.CODES)):
+    """Offsets of an ideal DAC centred on code 32 with the half unit out and in."""
+    out = {code: code - 32 + offset for code in codes}
+    return out, {code: value + half for code, value in out.items()}
 
 
-def test_noise_band_starts_at_the_lowest_frequency():
-    frequency = np.array([1.0, 10.0, 1e3, 1e4])
-    density = np.array([1.0, 1.0, 1e-9, 1e-9])
-    assert equations.band_noise(frequency, density, 1e-6, 100.0) < 1e-6
+def test_trials_follow_the_search():
+    out, half_in = measured(5.3)
+    steps, code = equations.trials(out, half_in, 0.0)
+    assert code == 27 == equations.search(ideal(offset=5.3), -0.5)
+    assert [trial for _, _, trial, _ in steps] == [32, 16, 24, 28, 26, 27]
+    assert [previous for _, previous, _, _ in steps] == [32, 0, 16, 24, 24, 26]
+    assert steps[0][3] == pytest.approx(4.8)
+    assert steps[-1][3] == pytest.approx(-0.2)
 
 
-def test_noise_band_with_too_few_points_fails():
-    with pytest.raises(ValueError, match="fewer than two"):
-        equations.band_noise([1.0, 2.0], [1.0, 1.0], 1e-6, 10.0)
+def test_threshold_in_trials_and_search_agree():
+    out, half_in = measured(5.3)
+    assert equations.trials(out, half_in, 0.9)[1] == 28
+    assert equations.search(ideal(offset=5.3), -0.5, latch_mv=-0.9) == 28
+    assert equations.trials(out, half_in, -0.9)[1] == 26
 
 
-def test_reset_noise_is_kt_over_c_referred_to_the_input():
-    # gm T / G = 30 uS * 1 us / 100 = 300 fF, kT/C at 300 K is 117.5 uV, over 100
-    value = equations.reset_noise(100.0, 30e-6, 1e-6, 300.0)
-    assert value == pytest.approx(np.sqrt(equations.BOLTZMANN * 300.0 / 300e-15) / 100.0)
-    assert value == pytest.approx(1.175e-6, rel=1e-3)
+def test_search_takes_a_half_step_a_code():
+    linear = ideal(offset=5.3)
+    halves = np.full(equations.CODES, -0.5)
+    assert equations.search(linear, halves) == equations.search(linear, -0.5) == 27
+    halves[27] = -0.1
+    assert equations.search(linear, halves) == 26
+
+
+def test_trials_without_a_visited_code_fail():
+    out, half_in = measured(5.3, codes=[32, 16, 24, 28, 26])
+    with pytest.raises(ValueError, match="no offset at code 27"):
+        equations.trials(out, half_in, 0.0)
