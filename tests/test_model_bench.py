@@ -8,6 +8,7 @@ import pytest
 
 from measure.record import RecordError, device_dump
 from model import bench, equations, netlist, parameters
+from model.simulate import SimulationError
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -429,3 +430,100 @@ def test_command_outside_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bench.main([]) == 1
     assert "not run by signoff" in capsys.readouterr().err
+
+
+# RUNS OF THE DECKS
+
+class IdealCircuit:
+    """Stands in for ngspice on the model's decks: an ideal DAC of 1 mV steps whose offset at
+    code 32 is 0.3 mV, a half step of -0.5 mV and a decision threshold of +0.7 mV."""
+
+    BASE_MV, HALF_MV, THRESHOLD_MV = 0.3, -0.5, 0.7
+    DUMP = "".join(f"m.xdut.xanalog.xlatch.{name}.msky130_fd_pr__nfet_01v8_lvt:\n     delvto 0.001\n"
+                   for name in ("xm1", "xm2"))
+    DUMP_SWEEP = "".join(f"m.xdut.xanalog.xlatch.{name}.msky130_fd_pr__nfet_01v8_lvt:\n     delvto 0.001\n"
+                         + "".join(f"     {field} 1e-6\n" for field in ("gm", "gmbs", "w", "l", "m"))
+                         for name in ("xm1", "xm2"))
+
+    def __init__(self):
+        self.replays = []
+
+    def offset(self, code, half=False):
+        return code - 32 + self.BASE_MV + (self.HALF_MV if half else 0.0)
+
+    def __call__(self, text, name, folder):
+        folder = Path(folder)
+        if name.startswith("model_sweep"):
+            codes_file = (folder / "sweep_codes.spice").read_text()
+            codes = [int(code) for code in re.search(r"\( (.*) \)", codes_file).group(1).split()]
+            drift = int(re.search(r"drift_code = (-?\d+)", codes_file).group(1))
+            (folder / "devices_model.txt").write_text(self.DUMP_SWEEP)
+            lines = [f"offset_mv {code} {self.offset(code)} {self.offset(code, True)}" for code in codes]
+            if drift >= 0:
+                lines += [f"drift_offset_mv 0 {self.offset(drift)}", f"drift_offset_mv 70 {self.offset(drift) + 0.1}"]
+            return "\n".join(lines) + "\n"
+        if name.startswith("model_threshold"):
+            values = dict(item.split("=") for item in (folder / "threshold_codes.spice").read_text().split()[1:])
+            self.replays.append((int(values["replay_bit"]), int(values["previous_code"])))
+            series = self.THRESHOLD_MV - self.offset(int(values["trial_code"]), True)
+            (folder / "devices_threshold.txt").write_text(self.DUMP)
+            return (f"bisection 0 {series + 0.5} 45.0 1\nbisection 1 {series - 0.5} -45.0 0\n"
+                    f"threshold_offset_mv = {series}\nthreshold_level_mv = -4.0\n"
+                    "integration_gain = 90.0\nfit_points = 8\n")
+        (folder / "devices_transistor.txt").write_text(self.DUMP)
+        return ("residual_offset_mv = 0.31\noffset_untrimmed_mv = 0.3\ntrim_code = 32\n"
+                + "".join(f"decision_level_mv {number} {level}\n"
+                          for number, level in enumerate([-85.0, 500.0, 500.0, 300.0, 100.0, 5.0], start=1)))
+
+
+def simulated(folder, monkeypatch, circuit):
+    """The bench's record with the decks run on an ideal circuit and the device terms fixed."""
+    monkeypatch.setattr(bench, "run", circuit)
+    monkeypatch.setattr(bench, "kit_slopes", lambda header: {})
+    monkeypatch.setattr(bench, "groups", lambda *args: ([4.0, 1.0, 1.0, 0.0], [0.0] * 4, [1.0] * 4, 3e-5))
+    monkeypatch.setattr(bench, "latch_sigma", lambda devices, slopes: 3.0)
+    monkeypatch.setattr(bench, "latch_spread", lambda devices: 0.0)
+    monkeypatch.setattr(bench, "noise_sigma", lambda path: 0.05)
+    (folder / "header.spice").write_text("* header\n")
+    told = {"dir": str(folder), "header": str(folder / "header.spice"), "netlist": "cells.spice",
+            "corner": "tt", "temp": "27", "seed": "3"}
+    return parameters.check(bench.measure(told))
+
+
+def test_measure_replays_once_where_the_smallest_margin_stays(tmp_path, monkeypatch):
+    circuit = IdealCircuit()
+    circuit.THRESHOLD_MV = 0.1
+    record = simulated(tmp_path, monkeypatch, circuit)
+    assert circuit.replays == [(5, 32)]
+    assert record["threshold_offset_mv"] == pytest.approx(0.1 + 0.2)
+
+
+def test_measure_replays_again_where_the_smallest_margin_moves(tmp_path, monkeypatch):
+    # With no threshold the smallest margin is bit 5's (-0.2 mV), and with the replayed
+    # threshold of 0.7 mV it is bit 0's (code 33 at 0.8 mV less 0.7 mV), so that decision is
+    # replayed too.
+    circuit = IdealCircuit()
+    record = simulated(tmp_path, monkeypatch, circuit)
+    assert circuit.replays == [(5, 32), (0, 32)]
+    assert (record["replay_bit"], record["replay_previous_code"]) == (0, 32)
+    assert {32, 48, 40, 36, 34, 33} <= {int(code) for code in record["code_offsets_mv"]}
+    values, _, margins = bench.figures(record)
+    assert values["threshold_mv"] == pytest.approx(0.7)
+    assert values["code_model"] == 32 and values["drift_code"] == 32
+    assert margins["model"] == pytest.approx([-0.9, 15.1, 7.1, 3.1, 1.1, 0.1])
+    assert values["code_miss"] == 0 and values["vth_check_uv"] == 0
+    assert sorted(path.name for path in tmp_path.glob("devices_model*")) == [
+        "devices_model_sweep.txt", "devices_model_sweep_2.txt", "devices_model_threshold.txt",
+        "devices_model_threshold_2.txt"]
+
+
+def test_failed_simulation_ends_the_command_non_zero(tmp_path, monkeypatch, capsys):
+    def failed(text, name, folder):
+        raise SimulationError(f"{name}: Timestep too small")
+    monkeypatch.setattr(bench, "run", failed)
+    for key, value in {"DIR": tmp_path, "HEADER": CASES / "model_sweep_log.txt", "NETLIST": "cells.spice",
+                       "CORNER": "tt", "TEMP": "27", "VDD": "1.2"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+    monkeypatch.setattr(bench, "kit_slopes", lambda header: {})
+    assert bench.main([]) == 1
+    assert "model_sweep: Timestep too small" in capsys.readouterr().err
