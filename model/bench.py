@@ -439,6 +439,11 @@ def figures(record):
     margin_min = float(np.min(np.abs(margins)))
     model_margins = np.array([margin for *_, margin in steps]) / step
 
+    # A transistor decision on the other side of the replayed threshold from its margin shows
+    # that the threshold is off by at least that margin.
+    cleared = [not record["transistor_code"] >> bit & 1 for bit in range(equations.BITS - 1, -1, -1)]
+    contradicted = [abs(margin) for margin, clear in zip(margins, cleared) if (margin > 0) != clear]
+
     # drift with the code held
     cold, hot = record["drift_offsets_mv"]
     drift = (hot - cold) / 70.0 * 1e3
@@ -460,6 +465,7 @@ def figures(record):
         "code_difference": code - record["transistor_code"],
         "margin_min_lsb": margin_min,
         "model_margin_min_lsb": float(np.min(np.abs(model_margins))),
+        "contradicted_margin_lsb": max(contradicted, default=0.0),
         "trim_step_mv": step,
         "trim_range_mv": equations.trim_range(table),
         "drift_uv_per_c": drift,

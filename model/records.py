@@ -10,7 +10,9 @@ from model import bench, equations, parameters
 
 SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
 DECISION_COLUMNS = ["seed", "code_model", "code_transistor", "code_miss", "agreement_lsb", "margin_min_lsb",
-                    "model_margin_min_lsb"] + [f"margin_bit{bit}_lsb" for bit in range(equations.BITS - 1, -1, -1)]
+                    "model_margin_min_lsb", "contradicted_margin_lsb"] + [
+                    f"margin_bit{bit}_lsb" for bit in range(equations.BITS - 1, -1, -1)]
+MARGINS = DECISION_COLUMNS[-equations.BITS:]
 
 
 def runs(folder):
@@ -48,7 +50,7 @@ def decisions(records):
         values, _, margins = bench.figures(record)
         rows.append([seed, values["code_model"], values["code_transistor"], values["code_miss"],
                      values["agreement_lsb"], values["margin_min_lsb"], values["model_margin_min_lsb"],
-                     *margins["transistor"]])
+                     values["contradicted_margin_lsb"], *margins["transistor"]])
     return rows
 
 
@@ -78,6 +80,7 @@ def summary(records):
         "below_threshold_error": sum(seed_row["margin_min_lsb"] <= equations.THRESHOLD_ERROR_LSB
                                      for seed_row in seeded),
         "nominal_code_miss": rows[0]["code_miss"],
+        "contradicted_worst_lsb": max(seed_row["contradicted_margin_lsb"] for seed_row in rows.values()),
     }
     return row, transistor, seeds, population, [rows[seed] for seed in sorted(rows)]
 
@@ -122,7 +125,7 @@ def main(argv=None):
     print((out / "residual_spread.csv").read_text(), end="")
     print(f"runs whose smallest transistor margin is {equations.THRESHOLD_ERROR_LSB} step or less: {len(below)}")
     for corner, seed_row in below:
-        margins = " ".join(f"{seed_row[name]:.4f}" for name in DECISION_COLUMNS[7:])
+        margins = " ".join(f"{seed_row[name]:.4f}" for name in MARGINS)
         print(f"  {corner} seed {seed_row['seed']}: codes {seed_row['code_model']} and "
               f"{seed_row['code_transistor']}, margins {margins} step")
     return 0

@@ -70,10 +70,20 @@ def test_transistors_one_code_up_is_a_miss():
     assert values["agreement_lsb"] == pytest.approx(abs(0.135059 - 1.1545) / STEP_MV, rel=1e-4)
     assert values["margin_min_lsb"] == pytest.approx(abs(margin_lsb(-32.0)), rel=1e-4)
     assert values["code_miss"] == 1
+    assert values["contradicted_margin_lsb"] == 0
     assert margins["transistor"][-1] == pytest.approx(margin_lsb(-32.0), rel=1e-4)
     assert values["threshold_mv"] == pytest.approx(THRESHOLD_MV, abs=1e-9)
     assert values["residual_3sigma_mv"] == pytest.approx(RESIDUAL_3SIGMA_MV, rel=1e-4)
     assert values["residual_mean_mv"] == pytest.approx(RESIDUAL_MEAN_MV, rel=1e-4)
+
+
+def test_transistor_decision_against_its_margin_is_reported():
+    # Constructed from the recorded run: the transistors hold 33, keeping bit 0, while their
+    # level before that compare lies 0.675 step above the replayed threshold's.
+    record = transistors_held(recorded(), 33, 57.9647, 1.1545)
+    values, _, _ = bench.figures(record)
+    assert values["contradicted_margin_lsb"] == pytest.approx(margin_lsb(57.9647), rel=1e-4)
+    assert bench.figures(recorded())[0]["contradicted_margin_lsb"] == 0
 
 
 def test_transistors_below_the_threshold_error_are_no_miss():

@@ -33,7 +33,8 @@ def test_records_of_seeds_decisions_and_population(tmp_path):
     assert population.size == 100_000
     spread = (tmp_path / "out/residual_spread.csv").read_text().splitlines()
     assert spread[0].startswith("corner,seeds,transistor_mean_mv,") and spread[1].startswith("tt,2,")
-    assert spread[0].endswith(",codes_differ,code_misses,below_threshold_error,nominal_code_miss")
+    assert spread[0].endswith(",codes_differ,code_misses,below_threshold_error,nominal_code_miss,"
+                              "contradicted_worst_lsb")
     decisions = (tmp_path / "out/decisions_tt.csv").read_text().splitlines()
     assert decisions[0].split(",")[:4] == ["seed", "code_model", "code_transistor", "code_miss"]
     assert [line.split(",")[0] for line in decisions[1:]] == ["0", "1", "2"]
