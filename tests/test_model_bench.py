@@ -59,6 +59,27 @@ def test_recorded_run_gives_every_figure():
         (np.array([-0.374397, 15.9957, 7.79028, 3.70322, 1.66327, 0.644161]) - THRESHOLD_MV) / STEP_MV, rel=1e-4)
 
 
+def test_recorded_miss_at_ss_cold():
+    # model_parameters_ss_cold_4.json is the record of seed 4 at ss_cold from `signoff sim
+    # signoff/drosa.toml model --corner ss_cold --samples 7 -j 2`. The transistors clear bit 2
+    # at trial code 36 with ota_out 1.26 mV below the replayed threshold's level, so they hold
+    # 35 where the model holds 36.
+    values, _, margins = bench.figures(parameters.read(CASES / "model_parameters_ss_cold_4.json"))
+    threshold = 0.13507 + 0.0118644
+    step = 0.893785
+    assert values["threshold_mv"] == pytest.approx(threshold, abs=1e-9)
+    assert margins["model"] == pytest.approx(
+        (np.array([-3.43002, 10.9092, 3.77724, 0.13507, 1.93142, 1.01208]) - threshold) / step, rel=1e-4)
+    assert (values["code_model"], values["code_transistor"], values["code_difference"]) == (36, 35, 1)
+    assert values["agreement_lsb"] == pytest.approx((0.589562 + 0.308546) / step, rel=1e-4)
+    bit2 = (13.7671 - 15.0277) / 104.472 / step
+    assert margins["transistor"][3] == pytest.approx(bit2, rel=1e-4)
+    assert values["margin_min_lsb"] == values["contradicted_margin_lsb"] == pytest.approx(-bit2, rel=1e-4)
+    assert values["code_miss"] == 1
+    assert values["residual_3sigma_mv"] == pytest.approx(0.798064, rel=1e-4)
+    assert values["residual_mean_mv"] == pytest.approx(0.1303, rel=1e-3)
+
+
 def test_transistors_one_code_up_is_a_miss():
     # Constructed from the recorded run: the transistors keep bit 0 with ota_out 32 mV below
     # vref before lclk, hold 33 and leave 1.1545 mV. The model's side is the record's.
