@@ -637,25 +637,52 @@ core after the flow.
 The yield model
 ---------------
 
-The model predicts the residual offset of a part from the parameters of its own circuit at
-one corner, and a population of 100,000 parts from those parameters with mismatch drawn by
-the model. Its bench, ``model`` in signoff/drosa.toml, runs three decks on one netlist and
-one mismatch draw:
+The model predicts the held code and the residual offset of one part from two measurements
+on the calibration run's own netlist and mismatch draw: the static transfer of the OTA and
+the DAC with the code forced, and the decision threshold found through the real reset,
+integration and compare. It then draws a population of 100,000 parts from the sums over
+the OTA's matched groups and the spreads of the blocks. Its bench, ``model`` in
+signoff/drosa.toml, runs three decks:
 
-- ``benches/calibration.sp`` as it stands, for the held code and the residual on transistors.
-- ``benches/model_sweep.sp``: .noise of the follower at code 32, the operating point at code
-  32 with a dump of every device's gm, gmbs and threshold shift (``delvto``), the half step,
-  and the offset at codes 0, 1, 2, 4, 8, 16, 32, 31, 63 and 21.
-- ``benches/model_decision.sp``: two integrations of 1 us at the code that the model holds
-  and the next one, a ramp of the latch's input through 300 kohm, and the offset at that
-  code at 0 and 70 C.
+- ``benches/calibration.sp`` as it stands, for the transistors' held code and residual. At
+  each of the six compares it also prints ota_out - vref read 5 ns before lclk rises
+  (``decision_level_mv``).
+- ``benches/model_sweep.sp``, the follower's operating point with the code forced, with the
+  half unit out and in, at the codes that the bench lists. Its first run takes codes 0, 1,
+  2, 4, 8, 16, 31, 32, 63 and 21, .noise of the follower at code 32 and a dump of every
+  device's gm, gmbs and threshold shift (``delvto``). Later runs take the codes that the
+  predicted search visits, and the offset at the held code at 0 and 70 C.
+- ``benches/model_threshold.sp``, one bit of the search replayed with a series source
+  between the switches' inp_int and the core's.
 
-Both model decks replace the controller and its bridges by sources on the control lines and
-keep every other line of drosa and drosa_analog, and the calibration deck's top level
+Both model decks hold the controller by sources on the analog side of its output bridge
+and keep every other line of drosa and drosa_analog, and the calibration deck's top level
 (xclk, xload, xdut), in its order. The kit draws a device's mismatch in the order in which
-the instances are expanded, so this keeps every draw. The project row
-``model_same_draws`` holds the largest difference of ``delvto`` between the model's deck
-and the calibration run, over every device of the four blocks, at zero.
+the instances are expanded, so every device takes the calibration run's draw, and a voltage
+source draws nothing. Every run of either deck dumps ``delvto``, and the project row
+``model_same_draws`` holds the largest difference from the calibration run over every
+device of the four blocks at zero. Both decks include benches/tolerances.spice.
+
+The threshold deck
+~~~~~~~~~~~~~~~~~~
+
+The deck replays the decision of the predicted search with the smallest margin, as the
+Sequence table of the DROSA architecture gives it. A run starts 20 ns before the clock edge
+that ends the previous compare, with the previous trial code on the lines and ota_out held
+by ``.ic`` where the previous integration left it. At that edge the previous decision is
+applied and rst rises, the trial bit is set 1 us later, rst falls for 1 us of integration,
+lclk rises, and cmp_buf is read at the next edge, where the controller samples it. A first
+run replays the previous bit from a settled reset with no offset and gives the level of
+ota_out to start from. Bit 5 follows the settle phase and starts from the reset.
+
+The deck bisects the series offset over 2 steps on either side of the predicted threshold,
+12 runs for 0.001 step, in one ngspice session (``alterparam``, ``reset``, ``tran``), which
+keeps the run's mismatch. A straight line through the runs within 0.25 step of the
+threshold gives the level of ota_out - vref before lclk there and the integration gain.
+
+The first replay is chosen with a threshold of zero. Where the measured threshold moves
+the smallest margin to another decision, that decision is replayed once more, and the
+codes are measured again whenever the predicted path changes.
 
 .. list-table::
    :header-rows: 1
@@ -664,75 +691,119 @@ and the calibration run, over every device of the four blocks, at zero.
    * - Term
      - Equation (model/equations.py)
      - Source
+   * - Decision threshold
+     - Offset at the replayed trial code with the half unit in, plus the series offset at
+       which cmp flips there
+     - both model decks
+   * - Decision
+     - cmp high, which clears the trial bit, where the offset at the trial code with the
+       half unit in exceeds the threshold
+     - model_sweep.sp at every trial code that the search visits
+   * - Held code and residual
+     - ``search`` with those decisions, and the offset at the held code with the half unit
+       out
+     - model_sweep.sp
+   * - Transistors' margins
+     - (ota_out - vref before lclk, less its level at the threshold) over the integration
+       gain, in steps
+     - calibration.sp and model_threshold.sp
+   * - Trim step, range, DNL
+     - Offset at code 0 plus the weight of each set bit, bent by a quadratic term because
+       the pair's gmb follows its well. Step from code 0 to 63 over 63, range the shorter
+       span from code 32
+     - model_sweep.sp, nine codes fitted, code 21 checks the fit
    * - Offset before trim
      - Sum over the pair, the folding sinks, the cascode mirror and the tail of the group's
-       threshold spread times its gm over the pair's gmb. The tail enters through the split
-       of its current by the pair.
+       threshold spread times its gm over the pair's gmb
      - model_sweep.sp, dump at code 32
-   * - Offset at each code
-     - Offset at code 0 plus the weight of each set bit, bent by a quadratic term because
-       the pair's gmb follows its well
-     - model_sweep.sp, nine codes fitted, code 21 checks the fit
-   * - Trim step, range, DNL
-     - Span from code 0 to 63 over 63, the shorter span from code 32, each step against the
-       mean
-     - the same fit
-   * - Decision
-     - Sign of the offset at the trial code plus the half step plus (what ota_out - vref
-       holds at zero offset - latch threshold) over the integration gain, plus noise
-     - model_sweep.sp (half step), model_decision.sp (the rest)
    * - Noise
      - .noise density of the follower at code 32 referred to inp, weighted by the sinc
        squared of the 1 us integration from 1/24 us up, and kT/C of the reset over the
        integration gain
-     - model_sweep.sp
-   * - Residual
-     - Offset at the held code with the half step gone
-     - model_sweep.sp
+     - model_sweep.sp, model_threshold.sp (gain)
    * - Drift
-     - Offset at the held code at 70 C minus 0 C, over 70 C
-     - model_decision.sp
+     - Offset at the held code at 70 C less 0 C, over 70 C
+     - model_sweep.sp
+
+No fitted value enters a decision or the residual. When the model and the transistors hold
+the same code, the agreement therefore compares the static residual of the follower at that
+code with the transient residual of the calibration run.
+
+The code rows
+~~~~~~~~~~~~~
+
+A one-code miss reads about 1 step of agreement and can pass model_agreement, so the bench
+also prints code_miss. It reads 1 where the two codes differ and the transistors' smallest
+margin exceeds THRESHOLD_ERROR_LSB (0.01 step), else 0. That constant stands for the
+threshold error between the tolerances of benches/tolerances.spice and ten times tighter
+ones, which ``make threshold-convergence`` is to show. A seed below it is not a miss, and
+``make residual-records`` lists it with its margins. The project rows ``model_code`` (seeds 1
+to 5 at every corner) and ``model_code_nominal`` (the nominal runs) hold code_miss at 0.
+
+The bench also prints contradicted_margin_lsb, the largest margin among the transistors'
+decisions that went against the sign of their own margin. A value above zero shows that the
+replayed threshold is off by at least that much at that decision.
 
 What the model estimates rather than simulates:
 
 - The noise is an estimate from .noise of the follower, because ngspice has no periodic
   noise analysis and its devices are silent in transient.
 - The latch's own noise is left out. It has no operating point during a decision that .noise
-  could use. Divided by an integration gain of 60 to 90, a latch noise of 1 mV rms would
-  add 11 to 17 uV.
-- The population keeps the run's own DAC transfer (steps, DNL and bend) for every part, and
-  draws the offset before trim from the kit's mismatch slopes, the latch's input pair the
-  same way, and fresh noise at each compare. Mismatch of the DAC between parts is not in it.
-- The latch threshold comes from a ramp through 300 kohm on ota_out with the OTA on, each
-  level read just before lclk rises.
-- Drift is taken at the code that the model holds before the decision terms are known.
+  could use.
+- One threshold, replayed at one decision, serves every decision of the part.
+- The replay of the previous bit starts from a settled reset, so the bit before it is not
+  carried into the level of ota_out.
+- The population keeps the run's own DAC transfer (steps, DNL and bend) for every part.
+  It draws the offset before trim from the groups' spreads with the kit's mismatch slopes,
+  the latch pair's threshold from the kit's slope over the integration gain, and fresh
+  noise at each compare. Its decision threshold is the measured one less the seed's own
+  latch-pair shift over the gain. Mismatch of the DAC between parts is not in it.
 
 Results of the model
 ~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/drosa.toml model --corner tt,ss_cold,ff_hot --samples 5 -j 2``, the
-nominal circuit and seeds 1 to 5 at each corner, extracted core with the other blocks on
-their schematics. After the latch ramp was fixed, the decision deck alone was run again in
-the same run folders; the sweep deck and the calibration deck had not changed. Figures are
-from the model unless they name the transistors. Ranges are over seeds 1 to 5.
+``signoff sim signoff/drosa.toml model --corner CORNER --samples 5 -j 2`` at tt and ff_hot,
+and ``--samples 7`` at ss_cold, each with the nominal circuit, on the extracted core with
+the other blocks on their schematics and benches/tolerances.spice at the ngspice defaults.
+Figures are from the model unless they name the transistors, and ranges are over the seeds.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
    * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Agreement, worst of 5 seeds, steps
-     - 0.0096
-     - 0.0108
-     - 0.0089
+     - tt, seeds 1 to 5
+     - ss_cold, seeds 1 to 7
+     - ff_hot, seeds 1 to 5
    * - Held codes equal, model and transistors
      - 5 of 5
+     - 6 of 7 (seed 4: 36 and 35)
      - 5 of 5
-     - 5 of 5
-   * - Largest delvto difference between the runs, uV
+   * - code_miss
+     - 0
+     - 1 on seed 4
+     - 0
+   * - Agreement, steps
+     - 0.0002 to 0.0091
+     - 0.00004 to 0.0073, and 1.005 on seed 4
+     - 0.0002 to 0.0118
+   * - Transistors' smallest margin, steps
+     - 0.116 to 0.454
+     - 0.0135 to 0.514
+     - 0.0102 to 0.252
+   * - Replayed decision, model less transistors' margin, steps
+     - -0.0023 to 0.0003
+     - -0.0010 to 0.0031
+     - -0.0030 to -0.0012
+   * - Decision threshold, mV
+     - -0.071 to 0.053
+     - -0.055 to 0.306
+     - -0.122 to 0.028
+   * - Integration gain
+     - 85.7 to 94.9
+     - 93.1 to 104.5
+     - 78.5 to 85.0
+   * - Largest delvto difference from the calibration run, uV
      - 0
      - 0
      - 0
@@ -741,13 +812,13 @@ from the model unless they name the transistors. Ranges are over seeds 1 to 5.
      - 0.894 to 0.990
      - 1.118 to 1.209
    * - Trim range, mV
-     - 30.6 to 33.4
+     - 30.6 to 33.5
      - 28.0 to 31.0
      - 34.9 to 37.8
    * - Drift with the code held, uV/C
      - 0.85 to 3.69
-     - 0.71 to 4.02
-     - 1.95 to 11.7
+     - 0.71 to 7.20
+     - 1.17 to 11.7
    * - Residual 3 sigma of 100,000 parts, mV
      - 0.88 to 0.96
      - 0.80 to 0.89
@@ -760,60 +831,46 @@ from the model unless they name the transistors. Ranges are over seeds 1 to 5.
      - 66 to 70
      - 59 to 63
      - 79 to 84
-   * - Integration gain
-     - 86 to 92
-     - 88 to 101
-     - 78 to 83
    * - Fit of the transfer at code 21, uV
      - 10 to 13
      - 10 to 13
      - 11 to 14
 
-- Every seed holds the transistors' code, and the residuals agree within 11 uV.
-- On the nominal circuit at ff_hot the offset at code 32 lies 22 uV above the half step.
-  The transistors clear the first bit and hold 31, the model keeps it and holds 32, and the
-  residuals differ by 0.99 step. The model's decision terms are not known to 22 uV. The
-  row takes the seeds, so this run does not count in it.
-- The group sum follows the offset at code 32 within 0.65 mV at tt, and within 1.7 mV at
-  ss_cold. At ff_hot one seed is 3.5 mV off, which we have not explained.
-- Each run takes about 4.5 minutes at ss_cold, of which the calibration deck takes 3.0,
-  the decision deck 1.3 and the sweep deck 0.3. The 18 runs took 38 minutes at two at a
-  time, about 75 core-minutes. CI as a whole has not been run with the bench.
+- The nominal circuit holds the transistors' code at every corner, with the transistors'
+  smallest margin at 0.32, 0.46 and 0.091 step at tt, ss_cold and ff_hot. At ff_hot this
+  is the first bit, which the earlier model decided the other way.
+- ss_cold seed 7, on which the earlier latch ramp failed, holds code 34 with 0.32 step.
+- On ss_cold seed 4 the transistors clear bit 2 at trial code 36 with ota_out 1.26 mV below
+  the replayed threshold's level, a margin of -0.0135 step, and hold 35 where the model holds
+  36. So the replay at the default tolerances misses the calibration run's threshold by at
+  least 0.0135 step there, above the 0.01 step of the rows, and model_agreement (1.005
+  steps) and model_code fail on that seed. At every other replayed decision the two margins
+  agree within 0.0031 step.
+- The latch's threshold is not converged at these tolerances. We ran the bench once more on
+  ss_cold seed 4 outside signoff, with the header and cells of its sign-off run and with
+  reltol 1e-5 and vntol 1e-8 in benches/tolerances.spice and in the calibration deck. The
+  level at the threshold moved from 15.03 to -1.64 mV, both sides held 35, the margin at
+  bit 2 read 0.165 step (model) and 0.164 step (transistors), and the agreement 0.0009
+  step. That run took 9.2 minutes, 6.3 of them in the calibration deck.
+- A run takes 4.9 minutes at ss_cold on the nominal circuit: 28 s for the first sweep, 86 s
+  for the threshold (13 transients), 18 s for the second sweep and the rest for the
+  calibration. The second replay ran on 3 of the 20 runs.
 
-``python3 -m model.records`` on the same runs (5 seeds, not the 30 of ``make records``,
-which has not been run) gives:
+Planted faults
+~~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 28 28 28
-
-   * - Corner
-     - Transistors, mean and 3 sigma, mV
-     - Model population, mean and 3 sigma, mV
-     - Worst transistor residual, mV
-   * - tt
-     - 0.03, 0.71
-     - -0.03, 0.91
-     - -0.41
-   * - ss_cold
-     - -0.15, 0.34
-     - -0.02, 0.84
-     - -0.31
-   * - ff_hot
-     - 0.05, 1.40
-     - 0.05, 1.05
-     - 0.60
-
-Five seeds are too few to compare spreads. They are printed to show that the record is made.
-
-Planted fault
-~~~~~~~~~~~~~
+``code_bit_order`` lists the controller's code bits in the output bridge from bit 0 up
+while the analog side runs from bit 5 down, so the search drives the DAC's bits in reverse.
+The model's decks drive the analog side by sources and do not see it. On a patched copy,
+``signoff sim signoff/drosa.toml model --corner tt --samples 0`` read code_miss 1: the
+transistors held code 31 where the model holds 32, with a smallest margin of 1.30 steps,
+and model_code_nominal fails. The residual of that run was -0.88 mV and the offset before
+trim -31.5 mV. On the same copy ``signoff sim signoff/drosa.toml calibration --corner tt
+--samples 3`` read residuals from -15.80 to -1.87 mV on seeds 1 to 3, two of them outside
+±2 mV, so function_tt misses as well.
 
 ``reset_switch_phase`` drives the reset switch's inverter chain from cal in place of rst, so
 ota_out is held at vref through every integration. On a patched copy, ``signoff sim
 signoff/drosa.toml calibration --corner tt --samples 3`` read residuals from -4.22 to
-3.36 mV on seeds 1 to 3, two of them outside ±2 mV, so function_tt fails; the nominal run
-read -2.90 mV at code 29. The model's parameters do not absorb it. On the same copy the
-model bench stops at tt because the latch ramp, which the closed reset switch holds near
-vref, never crosses the threshold, so no agreement figure is printed and the model's rows
-fail with it.
+3.36 mV on seeds 1 to 3, two of them outside ±2 mV, so function_tt fails. The model's
+threshold deck sees the same switch, and the model bench has not been run under it.

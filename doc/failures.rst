@@ -185,7 +185,8 @@ The latch threshold moved 1.3 mV between decks at ff_hot
 Vectors were empty after a second transient
    Symptom: results of a control loop came out zero. Cause: vectors made after a ``tran``
    belong to its plot and are gone after the next one. Fix: every vector that lives across
-   runs is made before the first ``tran``.
+   runs is made before the first ``tran``. The threshold deck of the yield model met it
+   again, with its bisection's bounds made after the run that replays the previous bit.
 
 Layout
 ------
@@ -222,13 +223,14 @@ Device names in the audit dumps were cut short
 Yield model
 -----------
 
-The model bench failed on 11 of 30 seeds at ss_cold (open)
+The model bench failed on 11 of 30 seeds at ss_cold
    Symptom: in ``make residual-records`` the bench stopped with "cmp fell again higher up
    the ramp" on 10 seeds and failed on one more, and on 2 of the 19 seeds that ran the
-   model held a code one away from the transistors' (1.087 LSB). Seeds 1 to 5, which CI
-   runs, and every seed at tt and ff_hot pass. Cause: not found yet; the latch ramp of
-   benches/model_decision.sp reads cmp falling more than once on those seeds. Fix: none
-   yet, the case stands in signoff/pending.
+   model held a code one away from the transistors' (1.087 LSB). Cause: the latch ramp of
+   the decision deck decided at the default tolerances, where the latch's threshold is not
+   converged. Fix: the ramp and the two integrations are gone. The threshold deck bisects a
+   series offset through the real reset, integration and compare, and ss_cold seed 7 now
+   runs (code 34 on both sides). The 30-seed records have not been made again.
 
 A sweep of the trim code took 110 s on the extracted core
    Symptom: ``dc`` over the 64 codes in follower mode took 1.7 s a point at tt, and a step
@@ -273,4 +275,25 @@ The latch threshold read 10 mV low
    rose, once the latch's kick had moved ota_out by about 10 mV. Fix: each level is read
    5 ns before lclk rises. Seed 2 at ff_hot then reads +4.5 mV in place of -6.2 mV and holds
    the transistors' code.
+
+The model missed the code on ss_cold seed 4 (open)
+   Symptom: the model held 36 where the transistors held 35, for an agreement of 1.005
+   steps. The transistors cleared bit 2 with ota_out 1.26 mV below the level at which the
+   replayed decision flips, a margin of -0.0135 step. Cause: the latch's threshold is not
+   converged at the ngspice defaults of benches/tolerances.spice. With reltol 1e-5 and
+   vntol 1e-8 in the threshold deck and the calibration deck, the level at the threshold
+   moved from 15.03 to -1.64 mV, and both sides held 35 with a margin of 0.165 step. Fix:
+   converged tolerances in both decks.
+
+A scratch run of the model bench stopped on "Pclm = -0.142818 is not positive"
+   Symptom: the sweep deck failed at once when the bench ran outside signoff with the
+   header and cells of a sign-off run. Cause: ngspice read no .spiceinit, so it ran without
+   the HSPICE compatibility that the kit needs. Fix: SPICE_USERINIT_DIR points at the run's
+   spice folder, where signoff writes its .spiceinit.
+
+The second sweep run overwrote the first run's device dump
+   Symptom: the comparison of threshold shifts found no devices_model.txt once the codes of
+   the predicted search had been measured. Cause: every run of the sweep deck writes the same
+   file. Fix: the bench renames each run's dump after the run, and compares every one of
+   them with the calibration run.
 
