@@ -7,7 +7,7 @@
 * The model bench writes threshold_codes.spice: the bit that it replays (replay_bit), the
 * code before the previous trial bit was set (earlier_code), the previous trial code and
 * the code that its decision left (previous_trial_code, previous_code), the trial code, and
-* the centre, half span and step count of the bisection, in volts of series offset.
+* the centre, half span, run count and fit span of the bisection (offsets in volts).
 .include threshold_codes.spice
 
 * The top level repeats the calibration deck's instances in its order (xclk, xload, xdut),
@@ -132,7 +132,8 @@ let level_mv = 0
 let threshold = 0
 
 * PREVIOUS BIT
-* Bit 5 follows the settle phase, whose reset holds ota_out at vref, so it needs none.
+* Every run takes the time steps of the calibration deck. Bit 5 follows the settle phase,
+* whose reset holds ota_out at vref, so it needs no previous bit.
 if replay_bit < 5
   tran 10n $&stop 0 20n
   meas tran start_level find v(ota_out) at=$&t_read
