@@ -48,6 +48,9 @@ xload out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 
 xdut vdd 0 inp out vref ibias clk en trim_en done drosa
 
+* VREF PIN
+.save v(vref) v(vref_src)
+
 .control
 set num_threads=1
 save v(out) v(inp) v(en) v(done) i(vmeas_vdd) i(vmeas_ibias) v(xdut.code0) v(xdut.code1)
@@ -84,5 +87,11 @@ let supply_current = i(vmeas_vdd) + i(vmeas_ibias)
 meas tran idd avg supply_current from=53u to=55u
 let power = idd * vdd_level * 1e6
 echo "power_uw = $&power"
+
+* VREF PIN EXCURSION DURING CALIBRATION
+let vref_excursion = abs(v(vref) - v(vref_src))
+meas tran vref_kick max vref_excursion from=$&t_en_rise to=$&t_done_rise
+let vref_kick_mv = vref_kick * 1e3
+echo "vref_kick_mv = $&vref_kick_mv"
 .endc
 .end

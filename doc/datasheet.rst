@@ -55,7 +55,9 @@ bias, the DAC and the OTA to settle. During calibration both inputs of the core 
 to vref, the load switch is open and out is held at vref. Each of the six bits then takes
 four clocks:
 
-#. The trial bit is set and ota_out is reset to vref (rst high).
+#. The trial bit is set and ota_out is reset (rst high) to vref_reset, a copy of vref
+   filtered by 63 kohm and 4 pF inside drosa_switches, so the vref pin moves by less than
+   3 mV during calibration.
 #. rst opens and the OTA integrates its own offset on ota_out for one clock.
 #. lclk fires the latch, which compares ota_out with vref.
 #. The bit is kept or cleared (cmp high clears it) and ota_out is reset again.

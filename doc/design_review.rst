@@ -817,3 +817,104 @@ read -2.90 mV at code 29. The model's parameters do not absorb it. On the same c
 model bench stops at tt because the latch ramp, which the closed reset switch holds near
 vref, never crosses the threshold, so no agreement figure is printed and the model's rows
 fail with it.
+
+The reset and the vref pin
+--------------------------
+
+The reset switch (MNRS, MPRS) closes on ota_out wherever the last compare left it, up to
+0.53 V from vref in the nominal run at tt, and takes up to 0.41 pC. While it returned
+ota_out to the vref pin, that charge went into the bench's 1 kohm: the pin dipped 37.3 mV
+at the first reset after en and 21.5 mV at the worst reset of the search, and the wells,
+which the input short and reference switches tie to the pin during calibration, followed
+by up to 18.5 mV.
+
+The reset switch now returns ota_out to vref_reset, a copy of vref of its own inside
+drosa_switches, behind RRS (res_high_po_0p35, L 56 um, 63 kohm) and CRS (cap_mim_m3_1,
+two squares of 31.5 um, 4.0 pF). The block keeps its ports. The sizes come from four
+limits:
+
+- A dump of 0.43 pC moves vref_reset by about 100 mV, which draws at most 1.6 uA back
+  through RRS, so the pin moves 1.6 mV against the 5 mV of the project row.
+- rst falls 2 us after the dump (clock 4 of one bit and clock 1 of the next in the
+  Sequence table of the architecture). That is 8 time constants of 0.25 us, so 0.04 mV of
+  the dump is left when the integration starts, 0.5 uV at the input for an integration
+  gain of 78.
+- The trial bit changes the OTA's output current 1 us before rst falls, by up to 0.5 uA
+  at bit 4 (16 steps at a gmb of 30 uS). Through RRS that is 31 mV on vref_reset, of which
+  0.6 mV is left after 4 time constants, 8 uV at the input. The part of the reset level
+  set by the trial code's own error has the sign of the integration that follows, so it
+  moves no decision.
+- A larger RRS would lower the pin's share of each dump further, but hold more of the
+  trial bit's step, and a larger CRS costs area. CRS takes about 2,000 um2 of MIM.
+
+The calibration deck prints ``vref_kick_mv``, the largest \|v(vref) - v(vref_src)\| from
+en rising to done rising, and the project row ``vref_kick`` holds it at 5 mV or less at tt,
+ss_cold and ff_hot on the nominal runs. The figures below are nominal, on the extracted
+core with the other blocks on their schematics. After the change they come from ``signoff
+sim signoff/drosa.toml calibration decision_threshold switch_inject follower loop --corner
+tt --samples 0``. Before it, the same five decks ran from a scratch configuration equal to
+signoff/drosa.toml but for a copy of the calibration deck with the same measure added. The
+figures per reset come from traces written by that copy and by a copy of the new deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure at tt
+     - Reset to the pin
+     - Reset to vref_reset
+   * - ``calibration``: largest vref excursion, en to done
+     - 37.3 mV (12.51 us, first reset)
+     - 2.72 mV (16.58 us, settle clocks)
+   * - Largest vref excursion at a reset of the search
+     - 21.5 mV (28.505 us, 0.41 pC)
+     - 1.40 mV (same reset)
+   * - Largest excursion of inp_int at a reset of the search
+     - 18.5 mV
+     - 1.7 mV
+   * - ``calibration``: residual, code, offset before trim
+     - 0.135 mV, 32, 0.136 mV
+     - 0.135 mV, 32, 0.136 mV
+   * - ``calibration``: done after en, power
+     - 33.50 us, 51.07 uW
+     - 33.50 us, 51.07 uW
+   * - ``decision_threshold``: threshold with and without the rst edge, rst_error_uv
+     - 0.3241 and 0.3298 mV, -5.7 uV
+     - 0.3305 and 0.3297 mV, 0.74 uV
+   * - ``switch_inject``: reset step, ota_out capacitance, injection
+     - -0.049 mV, 304.1 fF, -0.015 fC
+     - -0.070 mV, 304.1 fF, -0.021 fC
+   * - ``follower``: THD
+     - -60.68 dBc
+     - -60.68 dBc
+   * - ``loop``: DC gain, UGF, phase margin
+     - 61.57 dB, 1.3321 MHz, 67.87 deg
+     - 61.57 dB, 1.3321 MHz, 67.87 deg
+
+After the change, ``signoff sim signoff/drosa.toml calibration --corner ss_cold,ff_hot
+--samples 0`` gives a vref excursion of 2.57 and 2.39 mV, residuals of -0.036 mV (code 32)
+and -0.547 mV (code 31), done 33.50 us after en and 47.0 and 61.1 uW.
+
+- The largest excursion left is not a reset. During the settle clocks after en the OTA
+  starts up with rst closed and drives up to 2.7 uA through the reset switch and RRS into
+  the pin. With the switch on the pin the same start-up gave 5.5 mV at 16.50 us.
+- The rst error of the decision-threshold deck stays at the deck's resolution of a few
+  microvolts (see the failure notes on netlist order), and the reset switch's injection is
+  still below 0.03 fC. Both decks measure at code 32 alone, so neither sees the trial bit's
+  step through RRS, which is the estimate above.
+- The switch to follower mode moves the pin 8.6 mV, from 0.5 ns after done crosses half
+  the supply at tt. It comes from the mode switches, reads the same with either reset, and
+  lies just outside the row's window. A done that rose later than cal would bring it in.
+- drosa_switches is expanded before drosa_latch, and RRS and CRS draw mismatch, so a seed
+  now draws other values for the latch than before the change.
+
+The planted fault ``reset_switch_phase`` was moved to the new generator and checked on a
+patched copy. ``signoff sim signoff/drosa.toml calibration --corner tt --samples 3`` read
+residuals from -1.9993 to 0.285 mV on seeds 1 to 3 and -0.877 mV (code 31) on the nominal
+circuit, so function_tt is met under the fault and the fault is no longer caught. Held on
+vref_reset, ota_out moves by the OTA's current through RRS, a gain of 2 to 3 where the
+1 kohm pin gave well below 1, so the latch's offset reaches the input divided by 2 to 3
+and seed 2 lands 0.7 uV inside the limit. A smaller RRS would bring the catch back but
+put more of the OTA's start-up current on the pin, so the sizes were kept and the case
+stands open. ``feedback_gate_phase`` is still caught: on its patched copy, ``signoff sim
+signoff/drosa.toml follower --corner ss_cold`` read -12.15 dBc against -55 dBc.

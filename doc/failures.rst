@@ -75,6 +75,17 @@ The reset switch injected up to 0.5 fC
    0.5 fC. Cause: channel charge of the opening switch. Fix: half-size dummies on
    ota_out, driven on the opposite phase, bring it to 0.04 fC or less.
 
+The reset kicked the vref pin
+   Symptom: in the calibration deck at tt the vref pin dipped 37.3 mV at the first reset
+   after en and up to 21.5 mV at the resets of the search, and the wells followed by up to
+   18.5 mV. Cause: the reset switch returned ota_out to the pin, so the charge of each
+   reset (up to 0.41 pC, with ota_out up to 0.53 V from vref) went through the bench's
+   1 kohm. Fix: the reset switch returns ota_out to vref_reset, a copy of vref behind
+   63 kohm and 4 pF inside drosa_switches. The pin now moves 1.4 mV at a reset and 2.7 mV
+   at most (the OTA's start-up current during the settle clocks). The planted fault
+   reset_switch_phase is no longer caught by function_tt (see the design review, The
+   reset and the vref pin).
+
 The switches put more on ota_out and the load than budgeted (open)
    Symptom: switch_cap reads 213 to 241 fF on ota_out in calibration, and 0.5 to 0.8 pF
    more on the follower load. Cause: the 2 kohm load switch at ss_cold is 160/260 um wide.

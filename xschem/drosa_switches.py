@@ -44,6 +44,23 @@ def cap(name, x, y, net, value, why):
     text(x + 20, y - 10, why)
 
 
+def resistor(name, x, y, top, bottom, length, why):
+    lines.append('C {sky130_fd_pr/res_high_po_0p35.sym} %d %d 0 0 {name=%s L=%g model=res_high_po_0p35 '
+                 'spiceprefix=X mult=1}' % (x, y, name, length))
+    lab(x, y - 30, top)
+    lab(x, y + 30, bottom)
+    lab(x - 20, y, 'vss')
+    text(x + 20, y - 10, why)
+
+
+def mim(name, x, y, top, side, copies, why):
+    lines.append('C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%g L=%g MF=%d '
+                 'spiceprefix=X}' % (x, y, name, side, side, copies))
+    lab(x, y - 30, top)
+    lab(x, y + 30, 'vss')
+    text(x + 20, y - 10, why)
+
+
 def pin(sym, x, y, net):
     count['p'] += 1
     lines.append('C {%s.sym} %d %d 0 0 {name=p%d lab=%s}' % (sym, x, y, count['p'], net))
@@ -74,7 +91,7 @@ S = [
     ('RF', 'inn_int', 'vref', 'cal_drive', 'cal_drive_n', 10, 2, 20, 4, 'reference, W 10/20: 23 kohm at ss_cold, 14 ns on 0.6 pF of wells'),
     ('LD', 'ota_out', 'out', 'cal_drive_n', 'cal_drive', 160, 32, 260, 52, 'load, W 160/260: 1.8 kohm worst at ss_cold, near 0.55 V'),
     ('HD', 'out', 'vref', 'cal_drive', 'cal_drive_n', 1, 1, 1, 1, 'hold, W 1/1: 0.47 Mohm at ss_cold, 2 pF near vref within a few us'),
-    ('RS', 'ota_out', 'vref', 'rst_drive', 'rst_n', RESET_WIDTH_N, 1, RESET_WIDTH_P, 1, RESET_WHY),
+    ('RS', 'ota_out', 'vref_reset', 'rst_drive', 'rst_n', RESET_WIDTH_N, 1, RESET_WIDTH_P, 1, RESET_WHY),
 ]
 
 for i, (tag, d, s_, gn, gp, wn, nfn, wp, nfp, why) in enumerate(S):
@@ -87,6 +104,16 @@ for i, (tag, d, s_, gn, gp, wn, nfn, wp, nfp, why) in enumerate(S):
 fet('nfet', 'MNRD', 800, 400, 'ota_out', 'rst_n', 'ota_out', 'vss', RESET_WIDTH_N / 2, 0.15, 1,
     'dummies, half size, on the opposite phase')
 fet('pfet', 'MPRD', 800, 520, 'ota_out', 'rst_drive', 'ota_out', 'vdd', RESET_WIDTH_P / 2, 0.35, 1, '')
+
+# RESET REFERENCE
+# The reset closes on ota_out wherever the last compare left it and takes up to 0.43 pC,
+# so it returns ota_out to a filtered copy of vref of its own rather than to the pin.
+resistor('RRS', 1200, 100, 'vref', 'vref_reset', 56,
+         'L 56: 63 kohm, a 0.43 pC dump draws 1.6 mV from the pin, a 0.5 uA step of OTA current '
+         'leaves 8 uV at the input 1 us later')
+mim('CRS', 1200, 400, 'vref_reset', 31.5, 2,
+    '2 x 31.5 x 31.5: 4 pF, 0.25 us with RRS, a dump moves vref_reset 100 mV and leaves '
+    '0.04 mV when rst falls 2 us later')
 
 # WIRING ESTIMATES
 cap('C1', -400, 800, 'ota_out', '5f', 'estimate of wiring, ota_out to the OTA and latch')
