@@ -13,7 +13,7 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim layout layout-plot venv run check test signoff design-review \
         trim-step dac-settle decision-threshold loop-breaks crossings review-mismatch \
-        records dac-transfer thd-sweep residual-records plots clean \
+        records dac-transfer thd-sweep residual-records loop-swing plots clean \
         sar-bench sar-reset sar-flow hold controller-power
 
 all: netlists cosim layout sar-bench
@@ -184,6 +184,17 @@ thd-sweep: all venv
 	$(RECORD_SIM) follower_sweep --corner $(THD_CORNERS) --at inp_amplitude=0.25 \
 	  --at inp_frequency=$(THD_FREQUENCIES) --samples 0 -j $(JOBS) --out $(RUNS)/thd_frequency
 	python3 -m measure.sweeps thd $(RUNS)/thd_amplitude $(RUNS)/thd_frequency $(RECORDS)
+
+# LOOP OVER THE OUTPUT SWING
+# signoff sim holds every level to the gain row, which the specification sets at 0.6 V
+# alone, and fails on the lower gain at the ends of the swing. Its status is ignored, and
+# the table fails on any run that printed no figures.
+LOOP_LEVELS := 0.35,0.6,0.85
+
+loop-swing: all venv
+	-$(RECORD_SIM) loop --corner $(RECORD_CORNERS) --at inp_dc=$(LOOP_LEVELS) --samples 0 -j $(JOBS) \
+	  --out $(RUNS)/loop_swing
+	python3 -m measure.sweeps loop $(RUNS)/loop_swing $(RECORDS)
 
 # Each plot reads a run under RUNS, which make runs only when its record is missing, and
 # the model's population and seed files under build/records, which the model writes. The

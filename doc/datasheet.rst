@@ -511,6 +511,77 @@ removed once the core was drawn), so the schematic curve is the core without wir
 The wiring costs 6% of the unity-gain frequency and 4.5 deg of margin at tt, and leaves
 the DC gain unchanged.
 
+Loop gain over the output swing
+-------------------------------
+
+The gain row holds the loop at 0.6 V out only. ``make loop-swing`` runs the loop deck of
+the rows with the follower at 0.35, 0.6 and 0.85 V (``signoff sim benches/records.toml
+loop --corner tt,ss_cold,ff_hot --at inp_dc=0.35,0.6,0.85 --samples 0``), nominal, and
+measure/sweeps.py writes the table below to build/records/loop_swing.csv. drosa_core is
+extracted, and drosa_bias, drosa_switches and drosa_latch are schematics.
+
+.. list-table:: Loop against the output level (records)
+   :header-rows: 1
+   :widths: 16 16 20 24 24
+
+   * - Corner
+     - Output
+     - DC gain
+     - Unity-gain frequency
+     - Phase margin
+   * - tt
+     - 0.35 V
+     - 57.14 dB
+     - 1.649 MHz
+     - 62.47 deg
+   * - tt
+     - 0.6 V
+     - 61.57 dB
+     - 1.332 MHz
+     - 67.87 deg
+   * - tt
+     - 0.85 V
+     - 56.77 dB
+     - 1.094 MHz
+     - 72.07 deg
+   * - ss_cold
+     - 0.35 V
+     - 58.88 dB
+     - 1.704 MHz
+     - 63.91 deg
+   * - ss_cold
+     - 0.6 V
+     - 60.94 dB
+     - 1.483 MHz
+     - 67.23 deg
+   * - ss_cold
+     - 0.85 V
+     - 52.37 dB
+     - 1.115 MHz
+     - 73.45 deg
+   * - ff_hot
+     - 0.35 V
+     - 51.42 dB
+     - 1.431 MHz
+     - 64.71 deg
+   * - ff_hot
+     - 0.6 V
+     - 59.67 dB
+     - 1.152 MHz
+     - 69.63 deg
+   * - ff_hot
+     - 0.85 V
+     - 58.40 dB
+     - 1.034 MHz
+     - 71.82 deg
+
+- The gain is highest at 0.6 V at every corner. It falls to 51.4 dB at 0.35 V at ff_hot
+  and to 52.4 dB at 0.85 V at ss_cold, below the 55 dB that the specification holds at
+  0.6 V and above the 50 dB that the plan targets at the ends of the swing.
+- The unity-gain frequency falls as the output rises, to 1.03 MHz at 0.85 V at ff_hot,
+  and the phase margin rises with it. The least margin is 62.5 deg at 0.35 V at tt.
+- The runs are nominal. We have not run them on mismatch seeds or at the crossings.
+
 Follower spectrum
 -----------------
 

@@ -1,6 +1,8 @@
 import argparse
 import csv
+import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -99,6 +101,61 @@ def thd_rows(outs):
     return rows
 
 
+# LOOP OVER THE OUTPUT SWING
+LOOP_FIGURES = ("dc_gain_db", "ugf_mhz", "phase_margin_deg")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def printed_figures(path, names):
+    """The last 'name = number' line of each name in a run's log; a missing, unreadable or
+    infinite one fails."""
+    if not path.is_file():
+        raise RecordError(f"{path}: no such log")
+    found = {}
+    for line in path.read_text().splitlines():
+        figure = FIGURE.match(line)
+        if figure and figure.group(1) in names:
+            try:
+                found[figure.group(1)] = float(figure.group(2))
+            except ValueError:
+                raise RecordError(f"{path}: unreadable line {line.strip()!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RecordError(f"{path}: no {missing[0]}")
+    if not all(map(math.isfinite, found.values())):
+        raise RecordError(f"{path}: a figure is not finite")
+    return found
+
+
+def output_level(folder):
+    """The follower's level that signoff put in a run folder's name, CORNER_inp_dc_LEVEL."""
+    level = re.fullmatch(r".+_inp_dc_([0-9.]+)", folder.name)
+    if not level:
+        raise RecordError(f"{folder}: not a run folder of inp_dc")
+    return float(level.group(1))
+
+
+def loop_rows(outs):
+    rows = []
+    for out in outs:
+        for folder in run_folders(out, "loop"):
+            level = output_level(folder)
+            figures = printed_figures(folder / "post.log", LOOP_FIGURES)
+            output = printed_figures(folder / "run.log", ("ota_out_v",))["ota_out_v"]
+            if abs(output - level) > 0.01:
+                raise RecordError(f"{folder}: ota_out sits at {output:.4f} V, not at {level} V")
+            rows.append({
+                "corner": corner_of(folder),
+                "output_v": f"{level:g}",
+                "ota_out_v": f"{output:.4f}",
+                "dc_gain_db": f"{figures['dc_gain_db']:.2f}",
+                "ugf_mhz": f"{figures['ugf_mhz']:.4f}",
+                "phase_margin_deg": f"{figures['phase_margin_deg']:.2f}",
+            })
+    rows.sort(key=lambda row: (row["corner"], float(row["output_v"])))
+    return rows
+
+
 def write_rows(path, rows):
     with open(path, "w", newline="") as stream:
         table = csv.DictWriter(stream, fieldnames=list(rows[0]))
@@ -109,8 +166,8 @@ def write_rows(path, rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Tables of the DAC transfer and the THD sweep from their runs")
-    parser.add_argument("kind", choices=["dac", "thd"])
+    parser = argparse.ArgumentParser(description="Tables of the DAC transfer, the THD sweep and the loop over the swing")
+    parser.add_argument("kind", choices=["dac", "thd", "loop"])
     parser.add_argument("folders", nargs="+", help="run folders of signoff sim --out, then the records folder")
     args = parser.parse_args(argv)
     if len(args.folders) < 2:
@@ -124,8 +181,10 @@ def main(argv=None):
             rows = dac_rows(outs, records)
             write_rows(records / "dac_linearity.csv", rows)
             write_rows(records / "dac_linearity_summary.csv", dac_summary(rows))
-        else:
+        elif args.kind == "thd":
             write_rows(records / "thd_sweep.csv", thd_rows(outs))
+        else:
+            write_rows(records / "loop_swing.csv", loop_rows(outs))
     except RecordError as error:
         print(f"sweeps: {error}", file=sys.stderr)
         return 1

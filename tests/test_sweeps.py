@@ -127,3 +127,68 @@ def test_unswept_folder_fails(tmp_path):
     folder = sweep_run(out, "tt", 0.25, 10000.0, -61)
     folder.rename(folder.parent / "tt")
     assert sweeps.main(["thd", str(out), str(tmp_path / "records")]) == 1
+
+
+# LOOP OVER THE OUTPUT SWING
+
+def loop_run(out, corner, level, gain, ugf, margin, output=None, post=None):
+    folder = out / "spec" / "loop" / f"{corner}_inp_dc_{level}"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(f"Circuit: loop\nota_out_v = {level if output is None else output}\n")
+    if post is None:
+        post = f"dc_gain_db = {gain}\nugf_mhz = {ugf}\nphase_margin_deg = {margin}\n"
+    (folder / "post.log").write_text(post)
+    return folder
+
+
+def test_loop_table_by_corner_and_level(tmp_path):
+    out, records = tmp_path / "runs", tmp_path / "records"
+    loop_run(out, "tt", 0.85, 55.1, 1.21, 70.5)
+    loop_run(out, "tt", 0.35, 52.3, 1.45, 62.5)
+    loop_run(out, "ff_hot", 0.6, 59.7, 1.15, 69.0, output=0.6012)
+    assert sweeps.main(["loop", str(out), str(records)]) == 0
+    rows = read_rows(records / "loop_swing.csv")
+    assert [(row["corner"], row["output_v"]) for row in rows] == [("ff_hot", "0.6"), ("tt", "0.35"), ("tt", "0.85")]
+    assert [float(row["dc_gain_db"]) for row in rows] == [59.7, 52.3, 55.1]
+    assert [float(row["ugf_mhz"]) for row in rows] == [1.15, 1.45, 1.21]
+    assert [float(row["phase_margin_deg"]) for row in rows] == [69.0, 62.5, 70.5]
+    assert rows[0]["ota_out_v"] == "0.6012"
+
+
+def test_loop_takes_the_last_printed_value(tmp_path):
+    out = tmp_path / "runs"
+    loop_run(out, "tt", 0.6, 0, 0, 0, post="dc_gain_db = 40\ndc_gain_db = 61.5\nugf_mhz = 1.3\nphase_margin_deg = 68\n")
+    (row,) = sweeps.loop_rows([out])
+    assert row["dc_gain_db"] == "61.50"
+
+
+@pytest.mark.parametrize("post", [
+    "dc_gain_db = 61.5\nugf_mhz = 1.3\n",
+    "dc_gain_db = 61.5\nugf_mhz = fast\nphase_margin_deg = 68\n",
+    "dc_gain_db = nan\nugf_mhz = 1.3\nphase_margin_deg = 68\n",
+    "",
+])
+def test_loop_with_missing_or_garbled_figure_fails(tmp_path, post):
+    out = tmp_path / "runs"
+    loop_run(out, "tt", 0.6, 0, 0, 0, post=post)
+    assert sweeps.main(["loop", str(out), str(tmp_path / "records")]) == 1
+
+
+def test_loop_without_post_log_fails(tmp_path):
+    out = tmp_path / "runs"
+    folder = loop_run(out, "tt", 0.6, 61.5, 1.3, 68)
+    (folder / "post.log").unlink()
+    assert sweeps.main(["loop", str(out), str(tmp_path / "records")]) == 1
+
+
+def test_loop_off_its_level_fails(tmp_path):
+    out = tmp_path / "runs"
+    loop_run(out, "ss_cold", 0.35, 52.4, 1.5, 66, output=0.6)
+    assert sweeps.main(["loop", str(out), str(tmp_path / "records")]) == 1
+
+
+def test_loop_folder_without_level_fails(tmp_path):
+    out = tmp_path / "runs"
+    folder = loop_run(out, "tt", 0.6, 61.5, 1.3, 68)
+    folder.rename(folder.parent / "tt")
+    assert sweeps.main(["loop", str(out), str(tmp_path / "records")]) == 1
