@@ -13,7 +13,7 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim layout layout-plot venv run check test signoff design-review \
         trim-step dac-settle decision-threshold loop-breaks crossings review-mismatch \
-        records dac-transfer thd-sweep residual-records loop-swing plots clean \
+        records dac-transfer thd-sweep residual-records loop-swing offset-records plots clean \
         sar-bench sar-reset sar-flow hold controller-power
 
 all: netlists cosim layout sar-bench
@@ -195,6 +195,18 @@ loop-swing: all venv
 	-$(RECORD_SIM) loop --corner $(RECORD_CORNERS) --at inp_dc=$(LOOP_LEVELS) --samples 0 -j $(JOBS) \
 	  --out $(RUNS)/loop_swing
 	python3 -m measure.sweeps loop $(RUNS)/loop_swing $(RECORDS)
+
+# LARGE OFFSETS ON TRANSISTORS
+# Each seed is screened by the model's group sum in 13 to 16 s, and only the seeds beyond
+# 6.5 mV are calibrated, at 2 to 3 minutes each, about 2 core-hours in all. signoff sim
+# fails when a run fails, so the table is still written and names the failed runs.
+OFFSET_SEEDS := 100
+OFFSET_CORNERS := ss_cold,ff_hot
+
+offset-records: all venv
+	status=0; $(RECORD_SIM) offset_records --corner $(OFFSET_CORNERS) --samples $(OFFSET_SEEDS) \
+	  -j $(JOBS) --out $(RUNS)/offset_records || status=1; \
+	python3 -m model.offset_records table $(RUNS)/offset_records $(RECORDS) || status=1; exit $$status
 
 # Each plot reads a run under RUNS, which make runs only when its record is missing, and
 # the model's population and seed files under build/records, which the model writes. The

@@ -918,3 +918,204 @@ and seed 2 lands 0.7 uV inside the limit. A smaller RRS would bring the catch ba
 put more of the OTA's start-up current on the pin, so the sizes were kept and the case
 stands open. ``feedback_gate_phase`` is still caught: on its patched copy, ``signoff sim
 signoff/drosa.toml follower --corner ss_cold`` read -12.15 dBc against -55 dBc.
+
+Large offsets on transistors
+----------------------------
+
+The CI seeds span -4.5 to +2.8 mV before trim (codes 30 to 37), so the upper bits had
+never been decided on transistors against a large offset. ``make offset-records`` screens
+seeds 1 to 100 at ss_cold and at ff_hot by the model's sum over the OTA's matched groups,
+which ``python3 -m model.bench --offset-only`` takes from the sweep deck alone on the
+calibration run's netlist and draw. Each seed whose sum lies 6.5 mV (2 sigma) or more from
+zero is calibrated in the same run through the calibration deck of the rows, so the screen
+and the calibration share the seed's draw (bench offset_records of benches/records.toml,
+model/offset_records.py). The largest delvto difference between the two decks was 0 uV on
+every calibrated seed. No source is added to the IP. The view is the extracted core with
+the other blocks on their schematics, and the table is build/records/offset_records.csv.
+
+.. list-table:: Seeds picked by the group sum (make offset-records)
+   :header-rows: 1
+   :widths: 16 10 20 22 12 20
+
+   * - Corner
+     - Seed
+     - Group sum, mV
+     - Offset before trim, mV
+     - Code
+     - Residual, mV
+   * - ss_cold
+     - 6
+     - -6.82
+     - -4.53
+     - 37
+     - -0.014
+   * - ss_cold
+     - 19
+     - 6.52
+     - 1.87
+     - 30
+     - 0.109
+   * - ss_cold
+     - 21
+     - 7.18
+     - 3.30
+     - 29
+     - 0.292
+   * - ss_cold
+     - 22
+     - -8.47
+     - -3.29
+     - 36
+     - 0.416
+   * - ss_cold
+     - 24
+     - 6.62
+     - 0.75
+     - 31
+     - -0.085
+   * - ss_cold
+     - 25
+     - -10.41
+     - -6.52
+     - 39
+     - 0.347
+   * - ss_cold
+     - 26
+     - -7.59
+     - -4.99
+     - 37
+     - -0.255
+   * - ss_cold
+     - 30
+     - -6.81
+     - -4.71
+     - 37
+     - 0.110
+   * - ss_cold
+     - 31
+     - 9.56
+     - 6.71
+     - 25
+     - 0.327
+   * - ss_cold
+     - 33
+     - -8.29
+     - -7.47
+     - 40
+     - -0.306
+   * - ss_cold
+     - 44
+     - 7.58
+     - 6.25
+     - 25
+     - 0.020
+   * - ss_cold
+     - 47
+     - 7.57
+     - 4.24
+     - 27
+     - -0.124
+   * - ss_cold
+     - 53
+     - -8.19
+     - -4.60
+     - 37
+     - 0.375
+   * - ss_cold
+     - 59
+     - 10.72
+     - 5.97
+     - 26
+     - 0.131
+   * - ss_cold
+     - 60
+     - -7.59
+     - -4.13
+     - 36
+     - -0.049
+   * - ss_cold
+     - 76
+     - 13.10
+     - 8.84
+     - 23
+     - 0.070
+   * - ss_cold
+     - 84
+     - 6.78
+     - 3.24
+     - 28
+     - -0.391
+   * - ss_cold
+     - 86
+     - -7.63
+     - -4.89
+     - 37
+     - -0.090
+   * - ss_cold
+     - 92
+     - -9.00
+     - -2.35
+     - 34
+     - -0.471
+   * - ff_hot
+     - 4
+     - -6.62
+     - -3.12
+     - 35
+     - 0.225
+   * - ff_hot
+     - 33
+     - -9.73
+     - -8.41
+     - 40
+     - 0.448
+   * - ff_hot
+     - 41
+     - -8.54
+     - -6.60
+     - 38
+     - 0.362
+   * - ff_hot
+     - 44
+     - 6.69
+     - 7.98
+     - 25
+     - 0.207
+   * - ff_hot
+     - 63
+     - -9.91
+     - -5.92
+     - 37
+     - 0.028
+   * - ff_hot
+     - 76
+     - 7.83
+     - 11.02
+     - 23
+     - 0.281
+   * - ff_hot
+     - 82
+     - 8.80
+     - 7.93
+     - 25
+     - -0.398
+
+- The screen picked 19 of 100 seeds at ss_cold and 7 of 100 at ff_hot, with both signs at
+  each corner. Every one calibrated, and every residual lies within ±2 mV, the worst
+  -0.471 mV (ss_cold seed 92) and 0.448 mV (ff_hot seed 33). The held codes run from 23
+  to 40.
+- On the transistors nine of the picked seeds lie 6.5 mV or more from zero before trim,
+  four at ss_cold and five at ff_hot, from -8.41 to +11.02 mV.
+- The group sum screens poorly at ss_cold. Its sample sigma over the 100 seeds is
+  4.54 mV, against 2.99 mV for the transistors' offset at code 32 from the same sweep
+  deck (3.52 and 3.50 mV at ff_hot), so it picks four times the seeds that 2 sigma
+  should. It still caught every seed of the four whose transistors pass 6.5 mV there,
+  and at ff_hot it caught five of eight.
+- Most of the difference is the tail term. At ss the delvto that ngspice reports for the
+  pfet_01v8_lvt devices carries a shift common to all of them (about -92 mV on seed 24),
+  which the matched groups cancel between their sides but the tail term takes whole,
+  times the pair's current split. It spans -3.68 to +2.84 mV at ss_cold, where the model gives it a sigma of
+  0.017 mV. Without it the group sum follows the transistors with a correlation of 0.97
+  at ss_cold and 0.94 at ff_hot, against 0.92 and 0.83 with it.
+- A screen took 16.3 s a seed at ss_cold and 13.2 s at ff_hot, and a calibration 2.6 and
+  2.2 minutes. The whole target took 57 minutes with two jobs (about 114 core-minutes).
