@@ -904,7 +904,8 @@ and -0.547 mV (code 31), done 33.50 us after en and 47.0 and 61.1 uW.
   step through RRS, which is the estimate above.
 - The switch to follower mode moves the pin 8.6 mV, from 0.5 ns after done crosses half
   the supply at tt. It comes from the mode switches, reads the same with either reset, and
-  lies just outside the row's window. A done that rose later than cal would bring it in.
+  lies just outside the row's window. A done that rose after the mode switches would bring
+  it in.
 - drosa_switches is expanded before drosa_latch, and RRS and CRS draw mismatch, so a seed
   now draws other values for the latch than before the change.
 
@@ -913,7 +914,7 @@ patched copy. ``signoff sim signoff/drosa.toml calibration --corner tt --samples
 residuals from -1.9993 to 0.285 mV on seeds 1 to 3 and -0.877 mV (code 31) on the nominal
 circuit, so function_tt is met under the fault and the fault is no longer caught. Held on
 vref_reset, ota_out moves by the OTA's current through RRS, a gain of 2 to 3 where the
-1 kohm pin gave well below 1, so the latch's offset reaches the input divided by 2 to 3
+1 kohm pin gave less than 1, so the latch's offset reaches the input divided by 2 to 3
 and seed 2 lands 0.7 uV inside the limit. A smaller RRS would bring the catch back but
 put more of the OTA's start-up current on the pin, so the sizes were kept and the case
 stands open. ``feedback_gate_phase`` is still caught: on its patched copy, ``signoff sim
