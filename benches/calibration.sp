@@ -51,7 +51,8 @@ xdut vdd 0 inp out vref ibias clk en trim_en done drosa
 .control
 set num_threads=1
 save v(out) v(inp) v(en) v(done) i(vmeas_vdd) i(vmeas_ibias) v(xdut.code0) v(xdut.code1)
-+ v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5)
++ v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(vref) v(vref_src) v(xdut.lclk)
++ v(xdut.xanalog.ota_out)
 tran 10n 63u 0 20n
 
 let half = vdd_level / 2
@@ -85,9 +86,15 @@ meas tran idd avg supply_current from=53u to=55u
 let power = idd * vdd_level * 1e6
 echo "power_uw = $&power"
 
+* VREF PIN EXCURSION DURING CALIBRATION
+let vref_excursion = abs(v(vref) - v(vref_src))
+meas tran vref_kick max vref_excursion from=$&t_en_rise to=$&t_done_rise
+let vref_kick_mv = vref_kick * 1e3
+echo "vref_kick_mv = $&vref_kick_mv"
+
 * DECISION LEVELS
 * ota_out - vref 5 ns before lclk rises at each of the six compares, for the model's margins.
-* These are data lines, not figures. The nodes are saved by the .save card below.
+* These are data lines, not figures.
 let decision = 1
 while decision le 6
   meas tran lclk_edge when v(xdut.lclk)=half rise=$&decision from=$&t_en_rise
@@ -99,5 +106,4 @@ while decision le 6
   let decision = decision + 1
 end
 .endc
-.save v(xdut.lclk) v(xdut.xanalog.ota_out) v(vref)
 .end
