@@ -167,12 +167,16 @@ def groups(devices, listing_path, schematic_path, slopes):
         sigmas.append(np.sqrt(variance) / gm * 1e3)
 
     # A tail shift reaches the output only through the split of its current by the pair.
+    # The kit's delvto of a device also carries the corner's own shift (about -92 mV for
+    # pfet_01v8_lvt at ss), which the matched groups cancel between their sides and the
+    # lone tail cannot. Its mismatch part times the split is under 0.02 mV, so the tail
+    # adds its sigma to the population and nothing to the sum.
     side_one, side_two = (sum(values["gm"] for _, values in side) for side in pair)
     tail = members(TAIL)
     gm_tail = sum(values["gm"] for _, values in tail)
     split = (side_one - side_two) / (side_one + side_two)
     ratios.append(gm_tail * split / gmb)
-    spreads.append(sum(values["gm"] * values["delvto"] for _, values in tail) / gm_tail * 1e3)
+    spreads.append(0.0)
     sigmas.append(np.sqrt(sum((values["gm"] * device_sigma(name, values, slopes)) ** 2
                               for name, values in tail)) / gm_tail * 1e3)
     return ratios, spreads, sigmas, gmb
