@@ -2,12 +2,13 @@
 
 .include $ROOT/spice/drosa_analog.spice
 .include $ROOT/spice/drosa.spice
+.include $ROOT/benches/tolerances.spice
 
 * TIMELINE
 * The supply, the bench current and vref rise over 2 us, and en rises exactly 10 us later,
-* the least time that en must stay low. done then rises near 45.5 us, and the windows of
-* the measures below follow from that: trim_en low until 50 us, inp at 0.6 V until 55 us,
-* at 0.5 V until 59 us and at 0.7 V to the end.
+* the least time that en must stay low. done then rises near 45.5 us. trim_en stays low until
+* 50 us, inp stays at 0.6 V until 55 us, at 0.5 V until 59 us and at 0.7 V to the end, and
+* each measure averages the last part of one of these spans.
 .param t_supply=2u
 .param t_en_low=10u
 .param t_en={t_supply + t_en_low}
@@ -52,7 +53,7 @@ xdut vdd 0 inp out vref ibias clk en trim_en done drosa
 set num_threads=1
 save v(out) v(inp) v(en) v(done) i(vmeas_vdd) i(vmeas_ibias) v(xdut.code0) v(xdut.code1)
 + v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5)
-tran 10n 63u 0 20n
+tran 10n 63u 0 $&decide_step
 
 let half = vdd_level / 2
 meas tran t_en_rise when v(en)=half rise=1
@@ -60,11 +61,28 @@ meas tran t_done_rise when v(done)=half rise=1
 let cal_time = (t_done_rise - t_en_rise) * 1e6
 echo "cal_time_us = $&cal_time"
 
+* WINDOWS AFTER DONE
+* Each window opens at its start or 2 us after done, whichever is later, so it never reaches
+* back into calibration, where out is held at vref. ngspice averages an empty window to zero, so one
+* that a late done leaves empty is not measured, and the lines that use it fail the run.
 let error = v(out) - v(inp)
-meas tran untrimmed avg error from=48u to=50u
-meas tran residual avg error from=53u to=55u
-meas tran low_step avg error from=57.5u to=59u
-meas tran high_step avg error from=61.5u to=63u
+let opens = t_done_rise + 2e-6
+let untrimmed_from = max(48e-6, opens)
+let residual_from = max(53e-6, opens)
+let low_from = max(57.5e-6, opens)
+let high_from = max(61.5e-6, opens)
+if untrimmed_from < 50e-6
+  meas tran untrimmed avg error from=$&untrimmed_from to=50u
+end
+if residual_from < 55e-6
+  meas tran residual avg error from=$&residual_from to=55u
+end
+if low_from < 59e-6
+  meas tran low_step avg error from=$&low_from to=59u
+end
+if high_from < 63e-6
+  meas tran high_step avg error from=$&high_from to=63u
+end
 let offset_untrimmed = untrimmed * 1e3
 let residual_offset = residual * 1e3
 let follow_low = low_step * 1e3
@@ -81,7 +99,9 @@ let code = (v(xdut.code0)[last] gt half) + 2 * (v(xdut.code1)[last] gt half)
 echo "trim_code = $&code"
 
 let supply_current = i(vmeas_vdd) + i(vmeas_ibias)
-meas tran idd avg supply_current from=53u to=55u
+if residual_from < 55e-6
+  meas tran idd avg supply_current from=$&residual_from to=55u
+end
 let power = idd * vdd_level * 1e6
 echo "power_uw = $&power"
 .endc
