@@ -13,7 +13,7 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim layout layout-plot venv run check test signoff design-review \
         trim-step dac-settle decision-threshold loop-breaks crossings review-mismatch \
-        records dac-transfer thd-sweep residual-records plots clean \
+        records dac-transfer thd-sweep residual-records plots clean threshold-convergence \
         sar-bench sar-reset sar-flow hold controller-power
 
 all: netlists cosim layout sar-bench
@@ -139,6 +139,31 @@ crossings: all venv
 review-mismatch: all venv
 	signoff sim benches/review_mismatch.toml latch_offset trim_step mult_spread offset_groups \
 	  -j $(JOBS) --out build/signoff/review_mismatch
+
+# CONVERGED DECISIONS, OUTSIDE CI
+# Each threshold is a figure BENCH.NAME of benches/convergence.toml, where BENCH_tight is the
+# same deck with benches/tolerances.spice made ten times tighter. Both run at each corner with
+# the trim step of that corner, and the target fails where the two thresholds lie more than
+# 0.01 step apart.
+CONVERGENCE := build/convergence
+THRESHOLDS := decision_threshold.threshold_rst_mv
+THRESHOLD_CORNERS := ss_cold,ff_hot
+THRESHOLD_BENCHES := $(foreach threshold,$(THRESHOLDS),$(firstword $(subst ., ,$(threshold))))
+
+$(CONVERGENCE)/tolerances_tight.spice: benches/tolerances.spice benches/threshold_convergence.py | venv
+	python3 -m benches.threshold_convergence tighten $< $@
+
+$(CONVERGENCE)/%_tight.sp: benches/%.sp
+	@mkdir -p $(dir $@)
+	sed 's|^\.include \$$ROOT/benches/tolerances\.spice$$|.include $$ROOT/$(CONVERGENCE)/tolerances_tight.spice|' $< > $@
+	@grep -q '^\.include \$$ROOT/$(CONVERGENCE)/tolerances_tight\.spice$$' $@ \
+	  || { echo "$@: no include of benches/tolerances.spice in $<" >&2; rm -f $@; exit 1; }
+
+threshold-convergence: all venv $(CONVERGENCE)/tolerances_tight.spice $(THRESHOLD_BENCHES:%=$(CONVERGENCE)/%_tight.sp)
+	signoff sim benches/convergence.toml trim_step $(THRESHOLD_BENCHES) $(THRESHOLD_BENCHES:%=%_tight) \
+	  --corner $(THRESHOLD_CORNERS) --samples 0 -j $(JOBS) --out $(RUNS)/threshold_convergence
+	python3 -m benches.threshold_convergence compare $(RUNS)/threshold_convergence $(THRESHOLDS) \
+	  --corners $(THRESHOLD_CORNERS)
 
 # RECORDS AND PLOTS, OUTSIDE CI
 # Run folders go under RUNS, and the records and plots read them from there. The trim

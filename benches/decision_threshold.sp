@@ -3,6 +3,7 @@
 .include $ROOT/build/xschem/drosa_bias.spice
 .include $ROOT/build/xschem/drosa_switches.spice
 .include $ROOT/build/xschem/drosa_latch.spice
+.include $ROOT/benches/tolerances.spice
 
 .param offset=0
 .param rst_level=1
@@ -64,7 +65,7 @@ while run < 2
     let middle = (low + high) / 2
     alterparam offset = $&middle
     reset
-    tran 5n $&stop_time
+    tran 5n $&stop_time 0 $&decide_step
     meas tran decision find v(cmp) at=$&read_time
     if decision > half_vdd
       let high = middle

@@ -1,0 +1,122 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from measure.record import RecordError
+
+FACTOR = 10
+OPTIONS = ("reltol", "vntol", "abstol")
+STEP = "decide_step"
+LIMIT_STEPS = 0.01
+STEP_FIGURE = "trim_step.trim_step_ends_mv"
+TIGHT = "_tight"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+# TIGHT TOLERANCES
+
+def tighten(text, factor=FACTOR):
+    """The tolerance file with reltol, vntol, abstol and the largest step each divided by
+    factor. Each must be set exactly once, as a plain number."""
+    for name in OPTIONS + (STEP,):
+        directive = r"\.csparam" if name == STEP else r"\.options?"
+        pattern = re.compile(rf"(?im)^({directive}\b.*?\b{name}\s*=\s*)(\S+)")
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise RecordError(f"expected {name} set once, found {len(found)}")
+        if not re.fullmatch(NUMBER, found[0][1]):
+            raise RecordError(f"{name} = {found[0][1]} is not a plain number")
+        value = float(found[0][1]) / factor
+        text = pattern.sub(lambda match: f"{match.group(1)}{value:.6g}", text)
+    return text
+
+
+# THRESHOLDS
+
+def figure(folder, name):
+    """The last value printed as 'name = number' in a run's log; a missing or garbled one
+    fails."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise RecordError(f"{log}: no such log")
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S*)\s*$", log.read_text())
+    if not found:
+        raise RecordError(f"{log}: no value of {name}")
+    if not re.fullmatch(NUMBER, found[-1]):
+        raise RecordError(f"{log}: {name} = {found[-1]!r} is not a number")
+    return float(found[-1])
+
+
+def split_figure(text):
+    bench, dot, name = text.partition(".")
+    if not dot or not bench or not name:
+        raise RecordError(f"{text}: expected BENCH.FIGURE")
+    return bench, name
+
+
+def compare(out, thresholds, corners):
+    """One row for each threshold figure and corner: the threshold at the chosen tolerances,
+    at the tight ones, the mean trim step of the same corner and the difference in steps."""
+    spec = Path(out) / "spec"
+    step_bench, step_name = split_figure(STEP_FIGURE)
+    rows = []
+    for threshold in thresholds:
+        bench, name = split_figure(threshold)
+        for corner in corners:
+            chosen = figure(spec / bench / corner, name)
+            tight = figure(spec / f"{bench}{TIGHT}" / corner, name)
+            step = figure(spec / step_bench / corner, step_name)
+            if step <= 0:
+                raise RecordError(f"{corner}: trim step {step} mV is not positive")
+            rows.append({"figure": threshold, "corner": corner, "chosen_mv": chosen,
+                         "tight_mv": tight, "step_mv": step,
+                         "difference_steps": (tight - chosen) / step})
+    return rows
+
+
+def report(rows):
+    lines = [f"{'figure':36} {'corner':8} {'chosen mV':>12} {'tight mV':>12} {'step mV':>9} "
+             f"{'steps':>9}"]
+    for row in rows:
+        lines.append(f"{row['figure']:36} {row['corner']:8} {row['chosen_mv']:12.6f} "
+                     f"{row['tight_mv']:12.6f} {row['step_mv']:9.4f} {row['difference_steps']:+9.5f}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="threshold_convergence")
+    commands = parser.add_subparsers(dest="command", required=True)
+    tight = commands.add_parser("tighten", help="write the tolerance file ten times tighter")
+    tight.add_argument("source")
+    tight.add_argument("target")
+    check = commands.add_parser("compare", help="compare the thresholds of a run folder")
+    check.add_argument("out", help="--out folder of signoff sim")
+    check.add_argument("thresholds", nargs="+", help="BENCH.FIGURE; BENCH_tight holds the tight run")
+    check.add_argument("--corners", required=True, help="comma-separated, e.g. ss_cold,ff_hot")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "tighten":
+            text = tighten(Path(arguments.source).read_text())
+            Path(arguments.target).parent.mkdir(parents=True, exist_ok=True)
+            Path(arguments.target).write_text(text)
+            return 0
+        corners = [corner for corner in arguments.corners.split(",") if corner]
+        if not corners:
+            raise RecordError("no corners given")
+        rows = compare(arguments.out, arguments.thresholds, corners)
+    except (RecordError, OSError) as error:
+        print(f"threshold_convergence: {error}", file=sys.stderr)
+        return 1
+
+    print(report(rows))
+    apart = [row for row in rows if not abs(row["difference_steps"]) <= LIMIT_STEPS]
+    for row in apart:
+        print(f"{row['figure']} at {row['corner']} moves {row['difference_steps']:+.5f} step, "
+              f"more than {LIMIT_STEPS}", file=sys.stderr)
+    return 1 if apart else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
