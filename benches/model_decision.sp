@@ -2,6 +2,7 @@
 
 .include $ROOT/spice/drosa_analog.spice
 .include drosa_held.spice
+.include $ROOT/benches/tolerances.spice
 
 * The model bench sets trial_code, the code that it predicts the search will hold, and
 * next_code, one code away. The top level repeats the calibration deck's instances in its
@@ -101,7 +102,7 @@ xdut vdd 0 inp out vref ibias clk en trim_en done
 .control
 save v(ota_out) v(vref) v(xdut.cmp) v(out) v(inp)
 let stop = t_ramp + ramp_steps * t_period
-tran 5n $&stop
+tran 5n $&stop 0 $&decide_step
 
 * INTEGRATIONS
 let end_trial = t_settle + t_integrate

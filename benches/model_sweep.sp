@@ -2,6 +2,7 @@
 
 .include $ROOT/spice/drosa_analog.spice
 .include drosa_held.spice
+.include $ROOT/benches/tolerances.spice
 
 * The top level repeats the calibration deck's instances in its order (xclk, xload, xdut),
 * so that every kit device takes the same mismatch draw as in the calibration run.

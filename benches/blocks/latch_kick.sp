@@ -1,5 +1,7 @@
 drosa_latch kickback, input capacitance and idle current
 
+.include $ROOT/benches/tolerances.spice
+
 * SUPPLY AND CLOCK
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -24,8 +26,6 @@ xload cmp vss vss vdd vdd cmp_buf sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-* Tolerances as in the other latch decks, because the charge integrals below are a few fC.
-option reltol=1e-5 vntol=1e-8
 save v(ota_out) v(vref) v(cmp) i(vidd) i(vpin)
 
 * KICK AT LCLK EDGES

@@ -1,5 +1,7 @@
 drosa_latch input offset by bisection
 
+.include $ROOT/benches/tolerances.spice
+
 * SUPPLY AND CLOCK
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -21,9 +23,6 @@ xload cmp vss vss vdd vdd cmp_buf sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-* The decision turns on microvolts between nodes that the kick moves by 20 mV together.
-* With the default reltol of 1e-3 the threshold moved by up to 1.3 mV, so it is tightened.
-option reltol=1e-5 vntol=1e-8
 save v(cmp)
 let vhalf = @vdd[dc]/2
 
