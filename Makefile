@@ -142,12 +142,13 @@ review-mismatch: all venv
 
 # CONVERGED DECISIONS, OUTSIDE CI
 # Each threshold is a figure BENCH.NAME of benches/convergence.toml, where BENCH_tight is the
-# same deck with benches/tolerances.spice made ten times tighter. Both run at each corner with
-# the trim step of that corner, and the target fails where the two thresholds lie more than
-# 0.01 step apart.
+# same deck with benches/tolerances.spice made ten times tighter. Both run at each corner, and
+# on seeds 1 to THRESHOLD_SAMPLES where that is set, with the trim step of the same run, and
+# the target fails where the two thresholds lie more than 0.01 step apart.
 CONVERGENCE := build/convergence
 THRESHOLDS := decision_threshold.threshold_rst_mv
 THRESHOLD_CORNERS := ss_cold,ff_hot
+THRESHOLD_SAMPLES ?= 0
 THRESHOLD_BENCHES := $(foreach threshold,$(THRESHOLDS),$(firstword $(subst ., ,$(threshold))))
 
 $(CONVERGENCE)/tolerances_tight.spice: benches/tolerances.spice benches/threshold_convergence.py | venv
@@ -161,7 +162,7 @@ $(CONVERGENCE)/%_tight.sp: benches/%.sp
 
 threshold-convergence: all venv $(CONVERGENCE)/tolerances_tight.spice $(THRESHOLD_BENCHES:%=$(CONVERGENCE)/%_tight.sp)
 	signoff sim benches/convergence.toml trim_step $(THRESHOLD_BENCHES) $(THRESHOLD_BENCHES:%=%_tight) \
-	  --corner $(THRESHOLD_CORNERS) --samples 0 -j $(JOBS) --out $(RUNS)/threshold_convergence
+	  --corner $(THRESHOLD_CORNERS) --samples $(THRESHOLD_SAMPLES) -j $(JOBS) --out $(RUNS)/threshold_convergence
 	python3 -m benches.threshold_convergence compare $(RUNS)/threshold_convergence $(THRESHOLDS) \
 	  --corners $(THRESHOLD_CORNERS)
 

@@ -55,31 +55,41 @@ def split_figure(text):
     return bench, name
 
 
+def runs(folder, corner):
+    """Names of a bench's run folders at one corner, nominal and seeds, in seed order."""
+    found = [path.name for path in Path(folder).glob(f"{corner}*")
+             if re.fullmatch(rf"{re.escape(corner)}(_sample_\d+)?", path.name)]
+    if not found:
+        raise RecordError(f"{folder}: no run at {corner}")
+    return sorted(found, key=lambda name: int(name.rpartition("_")[2]) if "_sample_" in name else 0)
+
+
 def compare(out, thresholds, corners):
-    """One row for each threshold figure and corner: the threshold at the chosen tolerances,
-    at the tight ones, the mean trim step of the same corner and the difference in steps."""
+    """One row for each threshold figure and run: the threshold at the chosen tolerances, at
+    the tight ones, the mean trim step of the same run and the difference in steps."""
     spec = Path(out) / "spec"
     step_bench, step_name = split_figure(STEP_FIGURE)
     rows = []
     for threshold in thresholds:
         bench, name = split_figure(threshold)
         for corner in corners:
-            chosen = figure(spec / bench / corner, name)
-            tight = figure(spec / f"{bench}{TIGHT}" / corner, name)
-            step = figure(spec / step_bench / corner, step_name)
-            if step <= 0:
-                raise RecordError(f"{corner}: trim step {step} mV is not positive")
-            rows.append({"figure": threshold, "corner": corner, "chosen_mv": chosen,
-                         "tight_mv": tight, "step_mv": step,
-                         "difference_steps": (tight - chosen) / step})
+            for run in runs(spec / bench, corner):
+                chosen = figure(spec / bench / run, name)
+                tight = figure(spec / f"{bench}{TIGHT}" / run, name)
+                step = figure(spec / step_bench / run, step_name)
+                if step <= 0:
+                    raise RecordError(f"{run}: trim step {step} mV is not positive")
+                rows.append({"figure": threshold, "run": run, "chosen_mv": chosen,
+                             "tight_mv": tight, "step_mv": step,
+                             "difference_steps": (tight - chosen) / step})
     return rows
 
 
 def report(rows):
-    lines = [f"{'figure':36} {'corner':8} {'chosen mV':>12} {'tight mV':>12} {'step mV':>9} "
+    lines = [f"{'figure':36} {'run':18} {'chosen mV':>12} {'tight mV':>12} {'step mV':>9} "
              f"{'steps':>9}"]
     for row in rows:
-        lines.append(f"{row['figure']:36} {row['corner']:8} {row['chosen_mv']:12.6f} "
+        lines.append(f"{row['figure']:36} {row['run']:18} {row['chosen_mv']:12.6f} "
                      f"{row['tight_mv']:12.6f} {row['step_mv']:9.4f} {row['difference_steps']:+9.5f}")
     return "\n".join(lines)
 
@@ -113,7 +123,7 @@ def main(argv=None):
     print(report(rows))
     apart = [row for row in rows if not abs(row["difference_steps"]) <= LIMIT_STEPS]
     for row in apart:
-        print(f"{row['figure']} at {row['corner']} moves {row['difference_steps']:+.5f} step, "
+        print(f"{row['figure']} at {row['run']} moves {row['difference_steps']:+.5f} step, "
               f"more than {LIMIT_STEPS}", file=sys.stderr)
     return 1 if apart else 0
 

@@ -62,7 +62,7 @@ def test_difference_in_steps_keeps_its_sign(tmp_path):
     plant_corner(tmp_path, "ss_cold", 0.4800, 0.4850, step=0.5)
     plant_corner(tmp_path, "ff_hot", 0.6000, 0.5940, step=1.2)
     rows = convergence.compare(tmp_path, [THRESHOLD], ["ss_cold", "ff_hot"])
-    assert [row["corner"] for row in rows] == ["ss_cold", "ff_hot"]
+    assert [row["run"] for row in rows] == ["ss_cold", "ff_hot"]
     assert rows[0]["difference_steps"] == pytest.approx(0.01)
     assert rows[1]["difference_steps"] == pytest.approx(-0.005)
 
@@ -99,3 +99,31 @@ def test_missing_or_garbled_run_fails(tmp_path, damage):
 def test_corner_without_runs_fails(tmp_path):
     plant_corner(tmp_path, "ss_cold", 0.5, 0.5)
     assert convergence.main(["compare", str(tmp_path), THRESHOLD, "--corners", "ss_cold,ff_hot"]) == 1
+
+
+# SEEDS
+
+def test_seeds_in_seed_order_with_their_own_step(tmp_path):
+    for run, chosen, tight, step in [("ss_cold", 0.5, 0.5, 1.0), ("ss_cold_sample_10", 0.5, 0.508, 0.8),
+                                     ("ss_cold_sample_2", 0.5, 0.497, 1.5)]:
+        plant_corner(tmp_path, run, chosen, tight, step)
+    plant_corner(tmp_path, "ss_cold_low_supply", 0.5, 0.9)
+    rows = convergence.compare(tmp_path, [THRESHOLD], ["ss_cold"])
+    assert [row["run"] for row in rows] == ["ss_cold", "ss_cold_sample_2", "ss_cold_sample_10"]
+    assert [row["difference_steps"] for row in rows] == pytest.approx([0.0, -0.002, 0.01])
+
+
+@pytest.mark.parametrize("moves_at", ["ss_cold_sample_1", "ss_cold_sample_2"])
+def test_either_seed_apart_fails(tmp_path, moves_at, capsys):
+    for run in ("ss_cold", "ss_cold_sample_1", "ss_cold_sample_2"):
+        plant_corner(tmp_path, run, -3.3, -3.3 - (0.02 if run == moves_at else 0.0))
+    assert convergence.main(["compare", str(tmp_path), THRESHOLD, "--corners", "ss_cold"]) == 1
+    assert f"at {moves_at} moves -0.02000 step" in capsys.readouterr().err
+
+
+def test_seed_without_its_tight_run_fails(tmp_path):
+    plant_corner(tmp_path, "ss_cold", 0.5, 0.5)
+    plant(tmp_path, "decision_threshold", "ss_cold_sample_1", "threshold_rst_mv = 0.5\n")
+    plant(tmp_path, "trim_step", "ss_cold_sample_1", "trim_step_ends_mv = 1.0\n")
+    with pytest.raises(RecordError, match="ss_cold_sample_1"):
+        convergence.compare(tmp_path, [THRESHOLD], ["ss_cold"])
