@@ -135,7 +135,7 @@ let threshold = 0
 * Every run takes the time steps of the calibration deck. Bit 5 follows the settle phase,
 * whose reset holds ota_out at vref, so it needs no previous bit.
 if replay_bit < 5
-  tran 10n $&stop 0 20n
+  tran 10n $&stop 0 $&decide_step
   meas tran start_level find v(ota_out) at=$&t_read
   meas tran previous_cmp find v(xdut.cmp_buf) at=$&t_read
   let previous_decision = previous_cmp gt half_vdd
@@ -156,7 +156,7 @@ while step < bisection_steps
   let middle = (low + high) / 2
   alterparam offset = $&middle
   reset
-  tran 10n $&stop 0 20n
+  tran 10n $&stop 0 $&decide_step
   meas tran lclk_edge when v(xdut.lclk)=half_vdd rise=1 from=$&lclk_from
   let level_time = lclk_edge - 5e-9
   meas tran level_out find v(ota_out) at=$&level_time
