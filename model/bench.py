@@ -281,8 +281,9 @@ def decision_levels(text):
 class Runs:
     """The model's deck runs in one folder, numbered, with every device dump kept."""
 
-    def __init__(self, told):
+    def __init__(self, told, tolerances=None):
         self.told = told
+        self.tolerances = tolerances
         self.folder = Path(told["dir"])
         self.count = {}
         self.dumps = []
@@ -291,7 +292,7 @@ class Runs:
         number = self.count[deck] = self.count.get(deck, 0) + 1
         name = deck if number == 1 else f"{deck}_{number}"
         (self.folder / codes_file).write_text(codes_text)
-        text = run(model_deck(self.told, deck), name, self.folder)
+        text = run(model_deck(self.told, deck, self.tolerances), name, self.folder)
         self.dumps.append((self.folder / dump).rename(self.folder / f"devices_{name}.txt"))
         return text
 
@@ -326,18 +327,12 @@ def smallest(steps):
     return bit, previous
 
 
-def measure(told):
-    """Run the decks and gather the parameter record."""
-    folder = Path(told["dir"])
-    header = Path(told["header"]).read_text()
-    slopes = kit_slopes(header)
-    runs = Runs(told)
-
+def predict(runs):
+    """The static transfer and the replayed threshold of one draw, and the search that they
+    predict."""
     # static transfer, fitted for the step, range and population
     measured, _ = runs.sweep([*parameters.SWEEP_CODES, parameters.CHECK_CODE])
     sweep, check, half = sweep_offsets(measured)
-    devices = device_dump(runs.dumps[0].read_text(), runs.dumps[0], DUMP_SWEEP)
-    ratios, spreads, sigmas, gmb = groups(devices, folder / "netlist_model.txt", ROOT / SCHEMATIC, slopes)
     zero, weights, curve = equations.fit_transfer(parameters.SWEEP_CODES, sweep)
     table = equations.bend(equations.code_offsets(zero, weights), curve)
     step = equations.trim_step(table)
@@ -366,6 +361,31 @@ def measure(told):
             raise RecordError("the predicted search did not settle on measured codes")
         if smallest(steps) == (bit, previous):
             break
+    return {"measured": measured, "sweep": sweep, "check": check, "half": half, "step": step,
+            "threshold": threshold, "found": found, "bit": bit, "previous": previous,
+            "trial": trial, "code": code, "drifts": drifts}
+
+
+def threshold_only(told, tolerances=None):
+    """The input-referred threshold of the replayed decision and the trim step, from the sweep
+    and threshold decks alone, for the convergence check of the tolerances."""
+    found = predict(Runs(told, tolerances))
+    return {"threshold_mv": found["threshold"], "threshold_offset_mv": found["found"]["threshold_offset_mv"],
+            "threshold_level_mv": found["found"]["threshold_level_mv"],
+            "integration_gain": found["found"]["integration_gain"], "trim_step_mv": found["step"],
+            "replay_trial_code": found["trial"]}
+
+
+def measure(told):
+    """Run the decks and gather the parameter record."""
+    folder = Path(told["dir"])
+    header = Path(told["header"]).read_text()
+    slopes = kit_slopes(header)
+    runs = Runs(told)
+    predicted = predict(runs)
+    measured, found, code = predicted["measured"], predicted["found"], predicted["code"]
+    devices = device_dump(runs.dumps[0].read_text(), runs.dumps[0], DUMP_SWEEP)
+    ratios, spreads, sigmas, gmb = groups(devices, folder / "netlist_model.txt", ROOT / SCHEMATIC, slopes)
 
     band = noise_sigma(folder / "noise_input.txt")
     reset = equations.reset_noise(found["integration_gain"], gmb, INTEGRATION_S,
@@ -374,19 +394,19 @@ def measure(told):
         "corner": told["corner"],
         "seed": int(told["seed"] or 0),
         "temperature_c": float(told["temp"]),
-        "sweep_offsets_mv": sweep,
-        "check_offset_mv": check,
-        "half_step_mv": half,
+        "sweep_offsets_mv": predicted["sweep"],
+        "check_offset_mv": predicted["check"],
+        "half_step_mv": predicted["half"],
         "code_offsets_mv": {str(code): list(pair) for code, pair in sorted(measured.items())},
         "drift_code": code,
-        "drift_offsets_mv": drifts[code],
+        "drift_offsets_mv": predicted["drifts"][code],
         "group_ratios": ratios,
         "group_spreads_mv": spreads,
         "group_sigmas_mv": sigmas,
         "pair_gmb_s": gmb,
         "noise_mv": float(np.hypot(band, reset)),
-        "replay_bit": bit,
-        "replay_previous_code": previous,
+        "replay_bit": predicted["bit"],
+        "replay_previous_code": predicted["previous"],
         "threshold_offset_mv": found["threshold_offset_mv"],
         "threshold_level_mv": found["threshold_level_mv"],
         "integration_gain": found["integration_gain"],
@@ -541,11 +561,18 @@ def main(argv=None):
     parser.add_argument("--record", help="figures from this parameter record, without simulating")
     parser.add_argument("--offset-only", action="store_true",
                         help="the offset at code 32 and its groups, from the sweep deck alone")
+    parser.add_argument("--threshold-only", action="store_true",
+                        help="the replayed threshold and the trim step, from the sweep and threshold decks alone")
+    parser.add_argument("--tolerances", help="a tolerance file in place of benches/tolerances.spice")
     args = parser.parse_args(argv)
     decisions = []
     try:
+        if args.tolerances and not args.threshold_only:
+            raise RecordError("--tolerances serves --threshold-only alone")
         if args.offset_only:
             values = offset_groups(signoff_environment())
+        elif args.threshold_only:
+            values = threshold_only(signoff_environment(), args.tolerances)
         else:
             if args.record:
                 record = parameters.read(args.record)

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -8,6 +9,7 @@ from model.netlist import assemble, held_controller, log_errors
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF_KEYS = ("DIR", "HEADER", "NETLIST", "CORNER", "TEMP", "VDD")
 HELD = {"drosa_held.spice": False, "drosa_held_offset.spice": True}   # file, series offset source
+TOLERANCES = r"(?m)^\.include \$ROOT/benches/tolerances\.spice[ \t]*$"
 
 
 class SimulationError(RuntimeError):
@@ -49,12 +51,26 @@ def transistor_deck(told):
     return assemble(body, told["header"], told["netlist"], ROOT, dump)
 
 
-def model_deck(told, name="model_sweep"):
-    """A deck of the model's own, with the controller of spice/drosa.spice held by sources."""
+def model_deck(told, name="model_sweep", tolerances=None):
+    """A deck of the model's own, with the controller of spice/drosa.spice held by sources,
+    and with another tolerance file in place of benches/tolerances.spice where one is given."""
     top = (ROOT / "spice/drosa.spice").read_text()
     analog = (ROOT / "spice/drosa_analog.spice").read_text()
     for file, offset in HELD.items():
         held, _ = held_controller(top, analog, offset=offset)
         (Path(told["dir"]) / file).write_text(held)
     body = (ROOT / f"benches/{name}.sp").read_text()
+    if tolerances:
+        body = swap_tolerances(body, tolerances)
     return assemble(body, told["header"], told["netlist"], ROOT)
+
+
+def swap_tolerances(body, tolerances):
+    """A deck's text with its include of benches/tolerances.spice pointing at another file."""
+    path = Path(tolerances).resolve()
+    if not path.is_file():
+        raise RecordError(f"{tolerances}: no such tolerance file")
+    found = re.findall(TOLERANCES, body)
+    if len(found) != 1:
+        raise RecordError(f"expected one include of benches/tolerances.spice, found {len(found)}")
+    return re.sub(TOLERANCES, f".include {path}", body)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure.record import RecordError, device_dump
-from model import bench, equations, netlist, parameters
+from model import bench, equations, netlist, parameters, simulate
 from model.simulate import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -558,3 +558,38 @@ def test_failed_simulation_ends_the_command_non_zero(tmp_path, monkeypatch, caps
     monkeypatch.setattr(bench, "kit_slopes", lambda header: {})
     assert bench.main([]) == 1
     assert "model_sweep: Timestep too small" in capsys.readouterr().err
+
+
+# TOLERANCES OF THE CONVERGENCE CHECK
+
+DECK = "* title\n.include $ROOT/spice/drosa_analog.spice\n.include $ROOT/benches/tolerances.spice\nv1 a 0 1\n.end\n"
+
+
+def test_tolerances_swapped_for_another_file(tmp_path):
+    tight = tmp_path / "tight.spice"
+    tight.write_text(".options reltol=1e-5\n")
+    text = simulate.swap_tolerances(DECK, tight)
+    assert f".include {tight.resolve()}\n" in text
+    assert "benches/tolerances.spice" not in text
+    assert ".include $ROOT/spice/drosa_analog.spice\n" in text
+
+
+def test_tolerances_missing_file_fails(tmp_path):
+    with pytest.raises(RecordError, match="no such tolerance file"):
+        simulate.swap_tolerances(DECK, tmp_path / "none.spice")
+
+
+@pytest.mark.parametrize("body, count", [
+    (DECK.replace(".include $ROOT/benches/tolerances.spice\n", ""), 0),
+    (DECK.replace("v1 a 0 1\n", ".include $ROOT/benches/tolerances.spice\n"), 2),
+])
+def test_tolerances_include_not_once_fails(tmp_path, body, count):
+    tight = tmp_path / "tight.spice"
+    tight.write_text(".options reltol=1e-5\n")
+    with pytest.raises(RecordError, match=f"found {count}"):
+        simulate.swap_tolerances(body, tight)
+
+
+def test_tolerances_only_with_threshold_only(capsys):
+    assert bench.main(["--tolerances", "tight.spice"]) == 1
+    assert "--threshold-only" in capsys.readouterr().err
