@@ -63,8 +63,8 @@ echo "cal_time_us = $&cal_time"
 
 * WINDOWS AFTER DONE
 * Each window opens at its start or 2 us after done, whichever is later, so it never reaches
-* back into calibration, where out is held at vref. ngspice averages an empty window to zero, so one
-* that a late done leaves empty is not measured, and the lines that use it fail the run.
+* back into calibration, where out is held at vref. ngspice averages an empty window to zero,
+* so a window that a late done leaves empty is not measured, and the lines that use it fail.
 let error = v(out) - v(inp)
 let opens = t_done_rise + 2e-6
 let untrimmed_from = max(48e-6, opens)

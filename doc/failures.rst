@@ -61,6 +61,19 @@ The rst error of the decision-threshold deck moved with the netlist order
    threshold turns on microvolts at 0.6 V nodes, at the solver's resolution. Fix: none. The
    figure is read as a few microvolts, far below the 0.3 mV allowed for the comparator.
 
+The decision threshold moved by a third of a step with the tolerances
+   Symptom: on seed 4 at ss_cold the threshold of decision_threshold.sp read 2.161 mV at
+   the ngspice defaults and 1.860 mV at reltol 1e-4, while on the nominal circuit the two
+   differed by 0.006 step. Cause: reltol 1e-3 lets a 0.6 V node err by about 0.6 mV, and
+   the decision turns on microvolts at the OTA's input. Fix: every deciding deck takes
+   reltol 1e-4 and vntol 0.1 uV from benches/tolerances.spice, and convergence is checked on
+   seeds as well as on the nominal circuit.
+
+An empty measure window read zero
+   Symptom: a window of ``meas avg`` whose start lay at or after its end printed 0 and no
+   error. Cause: ngspice clamps the window and averages nothing. Fix: the calibration deck
+   measures a window only when it opens before it closes, so a late done fails the run.
+
 Switch network
 --------------
 
