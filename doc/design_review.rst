@@ -817,3 +817,455 @@ read -2.90 mV at code 29. The model's parameters do not absorb it. On the same c
 model bench stops at tt because the latch ramp, which the closed reset switch holds near
 vref, never crosses the threshold, so no agreement figure is printed and the model's rows
 fail with it.
+
+Converged decisions
+-------------------
+
+The latch decides on what ota_out holds after 1 us of integration. An error of the simulator
+in the latch reaches the OTA's input divided by the integration gain of 78 to 101, and an
+error in the integration reaches it whole, so a decision can turn on microvolts at the
+input. Every deck in which the latch decides therefore takes its tolerances from one file,
+benches/tolerances.spice: calibration.sp, decision_threshold.sp, model_sweep.sp,
+model_decision.sp, latch_offset.sp, latch_speed.sp and latch_kick.sp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 42
+
+   * - Setting
+     - Value
+     - ngspice default
+     - Read by
+   * - reltol
+     - 1e-4
+     - 1e-3
+     - every deck above
+   * - vntol
+     - 0.1 uV
+     - 1 uV
+     - every deck above
+   * - abstol
+     - 1 pA
+     - 1 pA
+     - every deck above
+   * - decide_step (largest time step)
+     - 20 ns
+     - none
+     - calibration.sp, decision_threshold.sp, model_decision.sp
+
+The latch decks keep their own time steps of 1 ns and 0.1 ns, which are finer than
+decide_step. Before this change the calibration deck ran at the defaults with a 20 ns step,
+the threshold and model decision decks at the defaults with 5 ns, and the latch decks at
+reltol 1e-5 and vntol 10 nV.
+
+Criterion
+~~~~~~~~~
+
+A setting is converged when the decision threshold moves by 0.01 trim step or less once
+reltol, vntol, abstol and decide_step are all made ten times tighter, at ss_cold and at
+ff_hot, and the whole calibration holds the same code at both settings.
+
+- The threshold is that of decision_threshold.sp with the rst edge (``rst_level 1``): code
+  32 with the half unit in, rst falling at 2 us, 1 us of integration, lclk, cmp read. It
+  is found by 20 bisection steps over ±30 mV at the input, so it is resolved to 0.06 uV,
+  below 0.0001 step.
+- The step is the mean step of the trim_step deck from code 0 to 63 (``trim_step_ends_mv``)
+  at the same corner and seed: 0.938 mV at ss_cold and 1.161 mV at ff_hot on the nominal
+  circuit.
+
+``make threshold-convergence`` runs the threshold deck at benches/tolerances.spice and at a
+copy ten times tighter, together with trim_step, at ss_cold and ff_hot through
+benches/convergence.toml. make writes the tight copy (build/convergence/tolerances_tight.spice)
+with benches/threshold_convergence.py, and a copy of the deck that includes it. The target
+prints both thresholds and their difference in steps, and fails where any difference exceeds
+0.01 step or any figure is missing. ``THRESHOLD_SAMPLES=N`` adds seeds 1 to N. Another
+threshold deck joins as one more ``BENCH.FIGURE`` in ``THRESHOLDS``, with ``BENCH`` and
+``BENCH_tight`` listed in benches/convergence.toml.
+
+Study
+~~~~~
+
+Each candidate was run in a copy of the branch with only benches/tolerances.spice changed.
+Every figure is from the extracted core (capacitance only) with the other blocks on their
+schematics, nominal unless a seed is named. The calibration was timed alone as
+``signoff sim signoff/drosa.toml calibration --corner ss_cold --samples 0``, and its tight
+copy as ``signoff sim benches/convergence.toml calibration_tight --corner ss_cold,ff_hot
+--samples 0``. Times are the wall time of the ngspice run on a machine with 3 to 6 of its 8
+cores busy, so they are good to about 20%.
+
+.. list-table:: Calibration at ss_cold
+   :header-rows: 1
+   :widths: 34 12 20 14
+
+   * - reltol, vntol, abstol, decide_step
+     - Code
+     - Residual, mV
+     - Time, s
+   * - 1e-3, 1 uV, 1 pA, 20 ns (defaults)
+     - 32
+     - -0.036285
+     - 141
+   * - 1e-4, 0.1 uV, 1 pA, 20 ns (chosen)
+     - 32
+     - -0.036285
+     - 295
+   * - 1e-5, 10 nV, 1 pA, 20 ns
+     - 32
+     - -0.036285
+     - 470
+   * - 1e-4, 0.1 uV, 0.1 pA, 2 ns (defaults made tight)
+     - 32
+     - -0.036285
+     - 628
+   * - 1e-5, 10 nV, 0.1 pA, 2 ns (chosen made tight)
+     - 32
+     - -0.036285
+     - 756
+
+At ff_hot both tight settings hold code 31, with -0.546756 mV (defaults made tight) and
+-0.546757 mV (chosen made tight), as the defaults did in the baseline run below
+(-0.546757 mV). That run took 114 s for the calibration at ss_cold at the defaults, three
+runs at a time.
+
+``make threshold-convergence`` at each candidate gave these thresholds (mV):
+
+.. list-table:: Decision threshold, nominal circuit
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Setting
+     - ss_cold
+     - ff_hot
+     - Moved when made tight, steps (ss_cold, ff_hot)
+   * - Defaults
+     - 0.484743
+     - -0.105886
+     - -0.00574, +0.00064
+   * - Defaults made tight
+     - 0.479364
+     - -0.105143
+     -
+   * - Chosen
+     - 0.479364
+     - -0.105143
+     - -0.00006, 0.00000
+   * - Chosen made tight
+     - 0.479307
+     - -0.105143
+     -
+   * - reltol 1e-5, vntol 10 nV
+     - 0.479307
+     - -0.105143
+     -
+
+On the nominal circuit the defaults pass the criterion, and the tight calibration holds
+their codes. The seeds do not. ``signoff sim benches/convergence.toml decision_threshold
+--corner ss_cold --samples 7`` at three settings gave (mV, and the moves in steps of
+0.938 mV):
+
+.. list-table:: Decision threshold at ss_cold on seeds
+   :header-rows: 1
+   :widths: 10 16 16 16 21 21
+
+   * - Seed
+     - Defaults
+     - Chosen
+     - reltol 1e-5
+     - Defaults to chosen, steps
+     - Chosen to 1e-5, steps
+   * - 1
+     - 1.09265
+     - 1.09351
+     - 1.09334
+     - +0.0009
+     - -0.0002
+   * - 2
+     - -3.34153
+     - -3.33077
+     - -3.33066
+     - +0.0115
+     - +0.0001
+   * - 3
+     - -1.06565
+     - -0.890722
+     - -0.890722
+     - +0.1865
+     - 0.0000
+   * - 4
+     - 2.16096
+     - 1.86044
+     - 1.86038
+     - -0.3204
+     - -0.0001
+   * - 5
+     - 0.888319
+     - 0.884542
+     - 0.884371
+     - -0.0040
+     - -0.0002
+   * - 6
+     - -3.40528
+     - -3.4106
+     - -3.4106
+     - -0.0057
+     - 0.0000
+   * - 7
+     - -2.09544
+     - -2.09458
+     - -2.09464
+     - +0.0009
+     - -0.0001
+
+- At the defaults the threshold sits a third of a step off on seed 4 and a fifth on seed 3,
+  so the defaults are not converged, although they pass on the nominal circuit.
+- At reltol 1e-4 and vntol 0.1 uV every seed lies within 0.0002 step of reltol 1e-5. On the
+  nominal circuit, reltol 1e-5 gave exactly the thresholds of the chosen setting made tight,
+  so it stands in for that setting on the seeds, which we did not run at 2 ns.
+- abstol and the step do not bear on the threshold here: the defaults made tight give the
+  chosen setting's thresholds to the last digit.
+- The latch decks (latch_offset, latch_speed, latch_kick) print the same figures at the
+  defaults, at the chosen setting and at reltol 1e-5, nominal at ss_cold and ff_hot
+  (``signoff sim signoff/drosa.toml latch_offset latch_speed latch_kick --corner
+  ss_cold,ff_hot --samples 0``).
+
+We take reltol 1e-4, vntol 0.1 uV, abstol 1 pA and a 20 ns step, the loosest setting that
+meets the criterion on the nominal circuit and on these seeds.
+
+Windows after done
+~~~~~~~~~~~~~~~~~~
+
+calibration.sp averages out - inp over four windows, each ending before the next edge of
+the bench sources: the offset before trim before trim_en rises at 50 us, the residual and
+the power before inp steps at 55 us, and the two follower errors before 59 and 63 us. Each
+window opens at its own start (48, 53, 57.5 and 61.5 us) or 2 us after done rises,
+whichever is later, so none reaches back into calibration, where out is held at vref and the
+offset reads zero. A window that a late done leaves empty is not measured, and the lines
+that use its figure then fail, which fails the run. done rises 45.5 us after the start in
+every run so far, so every window opens where it did before, and the calibration at tt and
+ss_cold printed the baseline's figures to the last digit at the defaults. The untrimmed
+window is the first to close, so a done after 48 us fails the run, although the
+calibration_time row allows done up to 52 us. The bench then has no span left with trim_en
+low in which to read the offset before trim. tests/test_calibration_windows.py runs the deck's
+control section on stand-ins for the circuit with done at 45.5, 47 and 48.2 us.
+
+Before and after
+~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/drosa.toml calibration --corner tt,ss_cold,ff_hot --samples 10 -j 3``,
+the nominal circuit and seeds 1 to 10 at each corner, extracted core with the other blocks on
+their schematics. Before is main at 15b046e with the defaults, after is this branch at
+e5f837b with the chosen setting and the windows after done. Every run holds the same code,
+and no residual moves by more than 0.01 uV. The offset before trim and the follower errors
+do not move either, and the power moves by 1 nW at most.
+
+.. list-table:: Residual of every CI seed
+   :header-rows: 1
+   :widths: 28 12 18 12 18
+
+   * - Run
+     - Code before
+     - Residual before, mV
+     - Code after
+     - Residual after, mV
+   * - tt, nominal
+     - 32
+     - 0.1353
+     - 32
+     - 0.1353
+   * - tt, seed 1
+     - 33
+     - 0.2847
+     - 33
+     - 0.2847
+   * - tt, seed 2
+     - 33
+     - 0.1377
+     - 33
+     - 0.1377
+   * - tt, seed 3
+     - 30
+     - -0.0149
+     - 30
+     - -0.0149
+   * - tt, seed 4
+     - 35
+     - -0.4067
+     - 35
+     - -0.4067
+   * - tt, seed 5
+     - 31
+     - 0.1459
+     - 31
+     - 0.1459
+   * - tt, seed 6
+     - 37
+     - 0.4118
+     - 37
+     - 0.4118
+   * - tt, seed 7
+     - 33
+     - -0.0375
+     - 33
+     - -0.0375
+   * - tt, seed 8
+     - 32
+     - -0.3912
+     - 32
+     - -0.3912
+   * - tt, seed 9
+     - 33
+     - 0.3570
+     - 33
+     - 0.3570
+   * - tt, seed 10
+     - 32
+     - 0.3994
+     - 32
+     - 0.3994
+   * - ss_cold, nominal
+     - 32
+     - -0.0363
+     - 32
+     - -0.0363
+   * - ss_cold, seed 1
+     - 33
+     - 0.0049
+     - 33
+     - 0.0049
+   * - ss_cold, seed 2
+     - 33
+     - -0.2094
+     - 33
+     - -0.2094
+   * - ss_cold, seed 3
+     - 30
+     - -0.1855
+     - 30
+     - -0.1855
+   * - ss_cold, seed 4
+     - 35
+     - -0.3085
+     - 35
+     - -0.3085
+   * - ss_cold, seed 5
+     - 31
+     - -0.0431
+     - 31
+     - -0.0431
+   * - ss_cold, seed 6
+     - 37
+     - -0.0140
+     - 37
+     - -0.0140
+   * - ss_cold, seed 7
+     - 34
+     - 0.4646
+     - 34
+     - 0.4646
+   * - ss_cold, seed 8
+     - 32
+     - -0.4818
+     - 32
+     - -0.4818
+   * - ss_cold, seed 9
+     - 33
+     - 0.3229
+     - 33
+     - 0.3229
+   * - ss_cold, seed 10
+     - 32
+     - 0.2322
+     - 32
+     - 0.2322
+   * - ff_hot, nominal
+     - 31
+     - -0.5468
+     - 31
+     - -0.5468
+   * - ff_hot, seed 1
+     - 32
+     - -0.4213
+     - 32
+     - -0.4213
+   * - ff_hot, seed 2
+     - 33
+     - 0.6048
+     - 33
+     - 0.6048
+   * - ff_hot, seed 3
+     - 30
+     - 0.4207
+     - 30
+     - 0.4207
+   * - ff_hot, seed 4
+     - 35
+     - 0.2251
+     - 35
+     - 0.2251
+   * - ff_hot, seed 5
+     - 30
+     - -0.5795
+     - 30
+     - -0.5795
+   * - ff_hot, seed 6
+     - 36
+     - -0.0497
+     - 36
+     - -0.0497
+   * - ff_hot, seed 7
+     - 33
+     - 0.2942
+     - 33
+     - 0.2942
+   * - ff_hot, seed 8
+     - 32
+     - 0.1508
+     - 32
+     - 0.1508
+   * - ff_hot, seed 9
+     - 32
+     - -0.2248
+     - 32
+     - -0.2248
+   * - ff_hot, seed 10
+     - 31
+     - -0.3371
+     - 31
+     - -0.3371
+
+The CI seeds decide with margin, so the defaults' threshold error of up to a third of a step
+moved none of their codes. It would move the code of a seed that decides some bit within
+that error of its threshold, as one of the 30 seeds of the records may.
+
+Run time
+~~~~~~~~
+
+.. list-table:: Wall time of one run, three at a time, mean of 11 runs
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - calibration, defaults (before), s
+     - 98
+     - 110
+     - 123
+   * - calibration, chosen (after), s
+     - 238
+     - 247
+     - 260
+
+The whole command took 21.0 minutes before and 45.8 minutes after. One run of the model
+bench at ss_cold (``signoff sim signoff/drosa.toml model --corner ss_cold --samples 0``)
+took 5.3 minutes at the chosen setting: 4.0 for its calibration, 1.0 for the decision deck
+and 0.2 for the sweep deck. It held code 32 on the model and on the transistors, with an
+agreement of 0.0008 step.
+
+A CI run holds 33 calibrations in drosa.toml's rows, 3 more under the reset_switch_phase
+fault and 18 runs of the model bench. At the times above that is about 244 core-minutes,
+against about 147 at the defaults (with 4.5 minutes a model run, as in the yield model's
+results). Spread over 8 cores the difference adds about 12 minutes to the 24 minutes
+53 seconds that CI last took, so we expect about 37 minutes, within the 45 allowed.
+``make residual-records`` (93 runs of the model bench) should take about 8 core-hours.
