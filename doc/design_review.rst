@@ -922,9 +922,9 @@ cores busy, so they are good to about 20%.
      - -0.036285
      - 756
 
-At ff_hot both tight settings hold code 31, with -0.546756 mV (defaults made tight) and
--0.546757 mV (chosen made tight), as the defaults did in the baseline run below
-(-0.546757 mV). That run took 114 s for the calibration at ss_cold at the defaults, three
+At ff_hot every setting run there holds code 31: the defaults with -0.546757 mV and the
+chosen setting with -0.546758 mV (the before and after runs below), and their tight copies with
+-0.546756 and -0.546757 mV. That run took 114 s for the calibration at ss_cold at the defaults, three
 runs at a time.
 
 ``make threshold-convergence`` at each candidate gave these thresholds (mV):
@@ -960,69 +960,104 @@ runs at a time.
 
 On the nominal circuit the defaults pass the criterion, and the tight calibration holds
 their codes. The seeds do not. ``signoff sim benches/convergence.toml decision_threshold
---corner ss_cold --samples 7`` at three settings gave (mV, and the moves in steps of
-0.938 mV):
+--corner ss_cold --samples 7``, and the same at ff_hot with ``--samples 5``, gave at three
+settings (mV, and the moves in steps of the nominal circuit's 0.938 mV at ss_cold and
+1.161 mV at ff_hot):
 
-.. list-table:: Decision threshold at ss_cold on seeds
+.. list-table:: Decision threshold on seeds
    :header-rows: 1
-   :widths: 10 16 16 16 21 21
+   :widths: 16 14 14 14 21 21
 
-   * - Seed
+   * - Corner, seed
      - Defaults
      - Chosen
      - reltol 1e-5
      - Defaults to chosen, steps
      - Chosen to 1e-5, steps
-   * - 1
+   * - ss_cold, 1
      - 1.09265
      - 1.09351
      - 1.09334
      - +0.0009
      - -0.0002
-   * - 2
+   * - ss_cold, 2
      - -3.34153
      - -3.33077
      - -3.33066
      - +0.0115
      - +0.0001
-   * - 3
+   * - ss_cold, 3
      - -1.06565
      - -0.890722
      - -0.890722
      - +0.1865
      - 0.0000
-   * - 4
+   * - ss_cold, 4
      - 2.16096
      - 1.86044
      - 1.86038
      - -0.3204
      - -0.0001
-   * - 5
+   * - ss_cold, 5
      - 0.888319
      - 0.884542
      - 0.884371
      - -0.0040
      - -0.0002
-   * - 6
+   * - ss_cold, 6
      - -3.40528
      - -3.4106
      - -3.4106
      - -0.0057
      - 0.0000
-   * - 7
+   * - ss_cold, 7
      - -2.09544
      - -2.09458
      - -2.09464
      - +0.0009
      - -0.0001
+   * - ff_hot, 1
+     - 0.493898
+     - 0.49407
+     - 0.49407
+     - +0.0001
+     - 0.0000
+   * - ff_hot, 2
+     - -4.66676
+     - -4.65755
+     - -4.6576
+     - +0.0079
+     - 0.0000
+   * - ff_hot, 3
+     - -1.66703
+     - -1.69044
+     - -1.69049
+     - -0.0202
+     - 0.0000
+   * - ff_hot, 4
+     - 1.76259
+     - 1.75435
+     - 1.75441
+     - -0.0071
+     - +0.0001
+   * - ff_hot, 5
+     - 0.323954
+     - 0.315199
+     - 0.315142
+     - -0.0075
+     - 0.0000
 
-- At the defaults the threshold sits a third of a step off on seed 4 and a fifth on seed 3,
-  so the defaults are not converged, although they pass on the nominal circuit.
+- At the defaults the threshold sits a third of a step off on seed 4 at ss_cold and a fifth
+  on seed 3, and 0.02 step off on seed 3 at ff_hot, so the defaults are not converged,
+  although they pass on the nominal circuit.
 - At reltol 1e-4 and vntol 0.1 uV every seed lies within 0.0002 step of reltol 1e-5. On the
   nominal circuit, reltol 1e-5 gave exactly the thresholds of the chosen setting made tight,
-  so it stands in for that setting on the seeds, which we did not run at 2 ns.
+  so it stands in for the tight setting on the seeds, where that was not run.
 - abstol and the step do not bear on the threshold here: the defaults made tight give the
   chosen setting's thresholds to the last digit.
+- The rst edge's share of the threshold (``rst_error_uv``) reads 2.3 uV at ss_cold and
+  1.0 uV at ff_hot at the chosen setting, against 9.7 and 7.4 uV at the defaults, so part of
+  what the review's case 5 put down to the deck's resolution came from the tolerances.
 - The latch decks (latch_offset, latch_speed, latch_kick) print the same figures at the
   defaults, at the chosen setting and at reltol 1e-5, nominal at ss_cold and ff_hot
   (``signoff sim signoff/drosa.toml latch_offset latch_speed latch_kick --corner
@@ -1030,6 +1065,15 @@ their codes. The seeds do not. ``signoff sim benches/convergence.toml decision_t
 
 We take reltol 1e-4, vntol 0.1 uV, abstol 1 pA and a 20 ns step, the loosest setting that
 meets the criterion on the nominal circuit and on these seeds.
+
+On this branch ``make threshold-convergence JOBS=2`` passes and prints the following, in
+16 minutes on two cores, most of it in the two tight runs:
+
+.. code-block:: text
+
+   figure                               run                   chosen mV     tight mV   step mV     steps
+   decision_threshold.threshold_rst_mv  ss_cold                0.479364     0.479307    0.9379  -0.00006
+   decision_threshold.threshold_rst_mv  ff_hot                -0.105143    -0.105143    1.1606  +0.00000
 
 Windows after done
 ~~~~~~~~~~~~~~~~~~
