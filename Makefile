@@ -145,12 +145,16 @@ review-mismatch: all venv
 # Each threshold is a figure BENCH.NAME of benches/convergence.toml, where BENCH_tight is the
 # same deck with benches/tolerances.spice made ten times tighter. Both run at each corner, and
 # on seeds 1 to THRESHOLD_SAMPLES where that is set, with the trim step of the same run, and
-# the target fails where the two thresholds lie more than 0.01 step apart.
+# the target fails where the two thresholds lie more than 0.01 step apart. The model's
+# threshold is a command bench that takes the tight file as an option, and brings its own
+# trim step.
 CONVERGENCE := build/convergence
-THRESHOLDS := decision_threshold.threshold_rst_mv
+DECK_THRESHOLDS := decision_threshold.threshold_rst_mv
+THRESHOLDS := $(DECK_THRESHOLDS) model_threshold.threshold_mv:model_threshold.trim_step_mv
 THRESHOLD_CORNERS := ss_cold,ff_hot
 THRESHOLD_SAMPLES ?= 0
-THRESHOLD_BENCHES := $(foreach threshold,$(THRESHOLDS),$(firstword $(subst ., ,$(threshold))))
+THRESHOLD_DECKS := $(foreach threshold,$(DECK_THRESHOLDS),$(firstword $(subst ., ,$(threshold))))
+THRESHOLD_BENCHES := $(THRESHOLD_DECKS) model_threshold
 
 $(CONVERGENCE)/tolerances_tight.spice: benches/tolerances.spice benches/threshold_convergence.py | venv
 	python3 -m benches.threshold_convergence tighten $< $@
@@ -161,7 +165,7 @@ $(CONVERGENCE)/%_tight.sp: benches/%.sp
 	@grep -q '^\.include \$$ROOT/$(CONVERGENCE)/tolerances_tight\.spice$$' $@ \
 	  || { echo "$@: no include of benches/tolerances.spice in $<" >&2; rm -f $@; exit 1; }
 
-threshold-convergence: all venv $(CONVERGENCE)/tolerances_tight.spice $(THRESHOLD_BENCHES:%=$(CONVERGENCE)/%_tight.sp)
+threshold-convergence: all venv $(CONVERGENCE)/tolerances_tight.spice $(THRESHOLD_DECKS:%=$(CONVERGENCE)/%_tight.sp)
 	signoff sim benches/convergence.toml trim_step $(THRESHOLD_BENCHES) $(THRESHOLD_BENCHES:%=%_tight) \
 	  --corner $(THRESHOLD_CORNERS) --samples $(THRESHOLD_SAMPLES) -j $(JOBS) --out $(RUNS)/threshold_convergence
 	python3 -m benches.threshold_convergence compare $(RUNS)/threshold_convergence $(THRESHOLDS) \

@@ -11,6 +11,8 @@ STEP = "decide_step"
 LIMIT_STEPS = 0.01
 STEP_FIGURE = "trim_step.trim_step_ends_mv"
 TIGHT = "_tight"
+LOGS = ("run.log", "command.log")
+SAME = "replay_trial_code"     # a model threshold replays one decision, which both runs must share
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -35,11 +37,12 @@ def tighten(text, factor=FACTOR):
 # THRESHOLDS
 
 def figure(folder, name):
-    """The last value printed as 'name = number' in a run's log; a missing or garbled one
-    fails."""
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise RecordError(f"{log}: no such log")
+    """The last value printed as 'name = number' in a run's log (run.log of a deck,
+    command.log of a command); a missing or garbled one fails."""
+    logs = [Path(folder) / log for log in LOGS if (Path(folder) / log).is_file()]
+    if not logs:
+        raise RecordError(f"{folder}: no {' or '.join(LOGS)}")
+    log = logs[0]
     found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S*)\s*$", log.read_text())
     if not found:
         raise RecordError(f"{log}: no value of {name}")
@@ -64,18 +67,33 @@ def runs(folder, corner):
     return sorted(found, key=lambda name: int(name.rpartition("_")[2]) if "_sample_" in name else 0)
 
 
+def same_decision(chosen_folder, tight_folder):
+    """Where a run names the decision that it replays, the tight run must replay the same."""
+    try:
+        chosen = figure(chosen_folder, SAME)
+    except RecordError:
+        return
+    tight = figure(tight_folder, SAME)
+    if tight != chosen:
+        raise RecordError(f"{tight_folder}: replays trial code {tight:g}, not {chosen:g}")
+
+
 def compare(out, thresholds, corners):
     """One row for each threshold figure and run: the threshold at the chosen tolerances, at
-    the tight ones, the mean trim step of the same run and the difference in steps."""
+    the tight ones, the mean trim step of the same run and the difference in steps. A
+    threshold THRESHOLD:STEP takes its step from the figure STEP in place of the trim_step
+    bench's."""
     spec = Path(out) / "spec"
-    step_bench, step_name = split_figure(STEP_FIGURE)
     rows = []
     for threshold in thresholds:
+        threshold, _, step_figure = threshold.partition(":")
         bench, name = split_figure(threshold)
+        step_bench, step_name = split_figure(step_figure or STEP_FIGURE)
         for corner in corners:
             for run in runs(spec / bench, corner):
                 chosen = figure(spec / bench / run, name)
                 tight = figure(spec / f"{bench}{TIGHT}" / run, name)
+                same_decision(spec / bench / run, spec / f"{bench}{TIGHT}" / run)
                 step = figure(spec / step_bench / run, step_name)
                 if step <= 0:
                     raise RecordError(f"{run}: trim step {step} mV is not positive")
@@ -102,7 +120,8 @@ def main(argv=None):
     tight.add_argument("target")
     check = commands.add_parser("compare", help="compare the thresholds of a run folder")
     check.add_argument("out", help="--out folder of signoff sim")
-    check.add_argument("thresholds", nargs="+", help="BENCH.FIGURE; BENCH_tight holds the tight run")
+    check.add_argument("thresholds", nargs="+",
+                       help="BENCH.FIGURE or BENCH.FIGURE:STEPBENCH.STEPFIGURE; BENCH_tight holds the tight run")
     check.add_argument("--corners", required=True, help="comma-separated, e.g. ss_cold,ff_hot")
     arguments = parser.parse_args(argv)
 

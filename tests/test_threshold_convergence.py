@@ -127,3 +127,36 @@ def test_seed_without_its_tight_run_fails(tmp_path):
     plant(tmp_path, "trim_step", "ss_cold_sample_1", "trim_step_ends_mv = 1.0\n")
     with pytest.raises(RecordError, match="ss_cold_sample_1"):
         convergence.compare(tmp_path, [THRESHOLD], ["ss_cold"])
+
+
+# THRESHOLD OF A COMMAND BENCH
+
+def plant_model(out, corner, chosen, tight, step, trial=(35, 35)):
+    for bench, value, code in (("model_threshold", chosen, trial[0]), ("model_threshold_tight", tight, trial[1])):
+        folder = out / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(
+            f"threshold_mv = {value}\ntrim_step_mv = {step}\nreplay_trial_code = {code}\n")
+
+
+MODEL = "model_threshold.threshold_mv:model_threshold.trim_step_mv"
+
+
+def test_command_bench_takes_its_own_step(tmp_path):
+    plant_model(tmp_path, "ss_cold", 0.0200, 0.0245, step=0.9)
+    rows = convergence.compare(tmp_path, [MODEL], ["ss_cold"])
+    assert rows[0]["figure"] == "model_threshold.threshold_mv"
+    assert rows[0]["step_mv"] == pytest.approx(0.9)
+    assert rows[0]["difference_steps"] == pytest.approx(0.005)
+
+
+def test_tight_run_replaying_another_decision_fails(tmp_path):
+    plant_model(tmp_path, "ss_cold", 0.02, 0.02, step=0.9, trial=(35, 34))
+    with pytest.raises(RecordError, match="replays trial code 34, not 35"):
+        convergence.compare(tmp_path, [MODEL], ["ss_cold"])
+
+
+def test_run_without_any_log_fails(tmp_path):
+    (tmp_path / "ss_cold").mkdir()
+    with pytest.raises(RecordError, match="no run.log or command.log"):
+        convergence.figure(tmp_path / "ss_cold", "threshold_mv")
