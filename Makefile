@@ -284,10 +284,16 @@ residual-records: all venv
 test: venv
 	python3 -m pytest -q tests
 
-# Every configuration runs even after one fails, and the target fails if any did.
+# The configurations run side by side, so that the drawn core's DRC and LVS, which run on one
+# core, overlap the simulations of the other. Each log is printed once all have ended, and the
+# target fails if any run did.
 signoff: all venv
-	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	@mkdir -p build/signoff
+	@status=0; pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 check: all test signoff
