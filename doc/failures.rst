@@ -95,9 +95,17 @@ The reset kicked the vref pin
    reset (up to 0.41 pC, with ota_out up to 0.53 V from vref) went through the bench's
    1 kohm. Fix: the reset switch returns ota_out to vref_reset, a copy of vref behind
    63 kohm and 4 pF inside drosa_switches. The pin now moves 1.4 mV at a reset and 2.7 mV
-   at most (the OTA's start-up current during the settle clocks). The planted fault
-   reset_switch_phase is no longer caught by function_tt (see the design review, The
-   reset and the vref pin).
+   at most (the OTA's start-up current during the settle clocks).
+
+The reset switch phase fault slipped past function_tt
+   Symptom: with the reset switch driven from cal, ``calibration`` at tt read residuals
+   of -1.9993 to 0.285 mV on seeds 1 to 3, so function_tt was met under the planted fault.
+   Cause: held on vref_reset, ota_out moves by the OTA's current through the 63 kohm of
+   the filter, a gain of 2 to 3 where the pin's 1 kohm gave less than 1, so the latch's
+   offset reaches the input divided by 2 to 3 and seeds 1 to 3 stay just inside ±2 mV.
+   Fix: the project row integration_gain holds the gain of one integration at code 32 at
+   60 or more (benches/blocks/integration_gain.sp), and the fault is aimed at it. Under
+   the fault the deck reads 1.96 to 10.2 against 83.5 to 100.8 on the circuit.
 
 The switches put more on ota_out and the load than budgeted (open)
    Symptom: switch_cap reads 213 to 241 fF on ota_out in calibration, and 0.5 to 0.8 pF
@@ -300,14 +308,28 @@ The latch threshold read 10 mV low
    5 ns before lclk rises. Seed 2 at ff_hot then reads +4.5 mV in place of -6.2 mV and holds
    the transistors' code.
 
-The model missed the code on ss_cold seed 4 (open)
+The model missed the code on ss_cold seed 4
    Symptom: the model held 36 where the transistors held 35, for an agreement of 1.005
    steps. The transistors cleared bit 2 with ota_out 1.26 mV below the level at which the
    replayed decision flips, a margin of -0.0135 step. Cause: the latch's threshold is not
    converged at the ngspice defaults of benches/tolerances.spice. With reltol 1e-5 and
    vntol 1e-8 in the threshold deck and the calibration deck, the level at the threshold
    moved from 15.03 to -1.64 mV, and both sides held 35 with a margin of 0.165 step. Fix:
-   converged tolerances in both decks.
+   benches/tolerances.spice now sets reltol 1e-4 and vntol 0.1 uV for both decks, the
+   loosest setting that holds the decision threshold within 0.01 step (design review,
+   Converged decisions).
+
+The group sum followed the transistors loosely at the slow corner
+   Symptom: in ``make offset-records`` the model's sum over the matched groups spread with a
+   sigma of 4.54 mV at ss_cold over seeds 1 to 100, where the transistors' offset at code 32
+   spread with 2.99 mV, and its tail term alone spanned -3.68 to +2.84 mV, against the
+   0.017 mV sigma that the model gives it. Cause: the kit's delvto of a device carries the
+   corner's own threshold shift as well as the mismatch draw (about -92 mV for
+   pfet_01v8_lvt at ss). The matched groups cancel it between their sides, but the tail
+   term took the lone tail's delvto whole, times the pair's current split. Fix: the tail
+   keeps its sigma in the population and adds nothing to the sum. Without the tail term the
+   sum correlated with the transistors at 0.97 at ss_cold and 0.94 at ff_hot, against 0.92
+   and 0.83 with it.
 
 A scratch run of the model bench stopped on "Pclm = -0.142818 is not positive"
    Symptom: the sweep deck failed at once when the bench ran outside signoff with the
