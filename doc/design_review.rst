@@ -870,10 +870,14 @@ trim -31.5 mV. On the same copy ``signoff sim signoff/drosa.toml calibration --c
 ±2 mV, so function_tt misses as well.
 
 ``reset_switch_phase`` drives the reset switch's inverter chain from cal in place of rst, so
-ota_out is held at vref through every integration. On a patched copy, ``signoff sim
-signoff/drosa.toml calibration --corner tt --samples 3`` read residuals from -4.22 to
-3.36 mV on seeds 1 to 3, two of them outside ±2 mV, so function_tt fails. The model's
-threshold deck sees the same switch, and the model bench has not been run under it.
+ota_out is held on the reset's reference through every integration. Since the reset returns
+to vref_reset (The reset and the vref pin, below) the residual no longer shows it reliably,
+and the fault is aimed at the project row ``integration_gain``, which holds the gain of one
+integration at code 32 at 60 or more (benches/blocks/integration_gain.sp, two transients
+0.8 mV apart). ``signoff sim signoff/drosa.toml integration_gain --corner
+tt,ss_cold,ff_hot --samples 0`` reads 92.5, 100.8 and 83.5 on the circuit and 3.79, 10.2
+and 1.96 on a patched copy. The model's threshold deck sees the same switch, and the model
+bench has not been run under it.
 
 The reset and the vref pin
 --------------------------
@@ -969,12 +973,12 @@ and -0.547 mV (code 31), done 33.50 us after en and 47.0 and 61.1 uW.
 The planted fault ``reset_switch_phase`` was moved to the new generator and checked on a
 patched copy. ``signoff sim signoff/drosa.toml calibration --corner tt --samples 3`` read
 residuals from -1.9993 to 0.285 mV on seeds 1 to 3 and -0.877 mV (code 31) on the nominal
-circuit, so function_tt is met under the fault and the fault is no longer caught. Held on
-vref_reset, ota_out moves by the OTA's current through RRS, a gain of 2 to 3 where the
-1 kohm pin gave less than 1, so the latch's offset reaches the input divided by 2 to 3
-and seed 2 lands 0.7 uV inside the limit. A smaller RRS would bring the catch back but
-put more of the OTA's start-up current on the pin, so the sizes were kept and the case
-stands open. ``feedback_gate_phase`` is still caught: on its patched copy, ``signoff sim
+circuit, so function_tt no longer catches it. Held on vref_reset, ota_out moves by the
+OTA's current through RRS, a gain of 2 to 3 where the 1 kohm pin gave less than 1, so the
+latch's offset reaches the input divided by 2 to 3 and seed 2 lands 0.7 uV inside the
+limit. A smaller RRS would put more of the OTA's start-up current on the pin, so the sizes
+were kept and the fault is now aimed at the integration gain (Planted faults, above).
+``feedback_gate_phase`` is still caught: on its patched copy, ``signoff sim
 signoff/drosa.toml follower --corner ss_cold`` read -12.15 dBc against -55 dBc.
 
 Large offsets on transistors
