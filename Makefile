@@ -229,9 +229,10 @@ loop-swing: all venv
 
 # LARGE OFFSETS ON TRANSISTORS
 # Each seed is screened by the model's group sum in 13 to 16 s, and only the seeds beyond
-# 6.5 mV are calibrated, at 2 to 3 minutes each, about 2 core-hours in all. signoff sim
-# fails when a run fails, so the table is still written and names the failed runs.
-OFFSET_SEEDS := 100
+# 6.5 mV are calibrated, at about 4 minutes each. With the tail's corner shift out of the
+# sum, about 1 seed in 30 lies beyond 6.5 mV at each corner, so 150 seeds give both signs.
+# signoff sim fails when a run fails, so the table is still written and names the failed runs.
+OFFSET_SEEDS := 150
 OFFSET_CORNERS := ss_cold,ff_hot
 
 offset-records: all venv
