@@ -762,99 +762,121 @@ What the model estimates rather than simulates:
 Results of the model
 ~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/drosa.toml model --corner CORNER --samples 5 -j 2`` at tt and ff_hot,
-and ``--samples 7`` at ss_cold, each with the nominal circuit, on the extracted core with
-the other blocks on their schematics and benches/tolerances.spice at the ngspice defaults.
-Figures are from the model unless they name the transistors, and ranges are over the seeds.
+``make residual-records JOBS=5`` ran the model bench on the nominal circuit and seeds 1 to
+30 at tt, ss_cold and ff_hot, at the tolerances of benches/tolerances.spice (reltol 1e-4,
+vntol 0.1 uV), on the extracted core with the other blocks on their schematics, and
+``python3 -m model.records`` wrote build/records from its run folder. Every one of the 93
+runs gave its record, so no seed failed. Figures are from the model unless they name the
+transistors, and ranges are over the 30 seeds.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
    * - Figure
-     - tt, seeds 1 to 5
-     - ss_cold, seeds 1 to 7
-     - ff_hot, seeds 1 to 5
-   * - Held codes equal, model and transistors
-     - 5 of 5
-     - 6 of 7 (seed 4: 36 and 35)
-     - 5 of 5
-   * - code_miss
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Held codes equal, model and transistors, seeds and nominal
+     - 31 of 31
+     - 31 of 31
+     - 31 of 31
+   * - code_miss, seeds and nominal
      - 0
-     - 1 on seed 4
+     - 0
      - 0
    * - Agreement, steps
-     - 0.0002 to 0.0091
-     - 0.00004 to 0.0073, and 1.005 on seed 4
-     - 0.0002 to 0.0118
+     - 0.00006 to 0.0169
+     - 0.00004 to 0.0139
+     - 0.00001 to 0.0218
    * - Transistors' smallest margin, steps
-     - 0.116 to 0.454
-     - 0.0135 to 0.514
-     - 0.0102 to 0.252
-   * - Replayed decision, model less transistors' margin, steps
-     - -0.0023 to 0.0003
-     - -0.0010 to 0.0031
-     - -0.0030 to -0.0012
+     - 0.032 to 0.504
+     - 0.019 to 0.535
+     - 0.0089 to 0.483
+   * - Seeds at 0.01 step or less
+     - none
+     - none
+     - seed 19 (0.0089 step at bit 1, codes equal)
+   * - Held codes
+     - 28 to 38
+     - 28 to 39
+     - 28 to 38
    * - Decision threshold, mV
-     - -0.071 to 0.053
-     - -0.055 to 0.306
-     - -0.122 to 0.028
+     - -0.139 to 0.046
+     - -0.103 to 0.061
+     - -0.192 to 0.020
    * - Integration gain
-     - 85.7 to 94.9
-     - 93.1 to 104.5
-     - 78.5 to 85.0
+     - 80.9 to 99.1
+     - 85.1 to 112.8
+     - 74.6 to 88.6
    * - Largest delvto difference from the calibration run, uV
      - 0
      - 0
      - 0
    * - Trim step, mV
-     - 0.978 to 1.070
-     - 0.894 to 0.990
-     - 1.118 to 1.209
+     - 0.948 to 1.164
+     - 0.861 to 1.092
+     - 1.084 to 1.295
    * - Trim range, mV
-     - 30.6 to 33.5
-     - 28.0 to 31.0
-     - 34.9 to 37.8
+     - 29.6 to 36.4
+     - 26.9 to 34.2
+     - 33.9 to 40.5
    * - Drift with the code held, uV/C
-     - 0.85 to 3.69
-     - 0.71 to 7.20
-     - 1.17 to 11.7
-   * - Residual 3 sigma of 100,000 parts, mV
-     - 0.88 to 0.96
-     - 0.80 to 0.89
-     - 1.00 to 1.09
+     - -3.1 to 7.1
+     - -4.3 to 9.0
+     - -3.5 to 13.3
    * - Offset before trim, sigma from the groups, mV
-     - 3.15 to 3.26
-     - 2.93 to 3.07
-     - 3.45 to 3.57
+     - 3.09 to 3.32
+     - 2.86 to 3.15
+     - 3.40 to 3.58
    * - Decision noise, uV rms
-     - 66 to 70
-     - 59 to 63
-     - 79 to 84
+     - 65 to 74
+     - 57 to 67
+     - 78 to 88
    * - Fit of the transfer at code 21, uV
-     - 10 to 13
-     - 10 to 13
-     - 11 to 14
+     - 9 to 17
+     - 9 to 18
+     - 10 to 17
 
-- The nominal circuit holds the transistors' code at every corner, with the transistors'
-  smallest margin at 0.32, 0.46 and 0.091 step at tt, ss_cold and ff_hot. At ff_hot this
-  is the first bit, which the earlier model decided the other way.
-- ss_cold seed 7, on which the earlier latch ramp failed, holds code 34 with 0.32 step.
-- On ss_cold seed 4 the transistors clear bit 2 at trial code 36 with ota_out 1.26 mV below
-  the replayed threshold's level, a margin of -0.0135 step, and hold 35 where the model holds
-  36. So the replay at the default tolerances misses the calibration run's threshold by at
-  least 0.0135 step there, above the 0.01 step of the rows, and model_agreement (1.005
-  steps) and model_code fail on that seed. At every other replayed decision the two margins
-  agree within 0.0031 step.
-- The latch's threshold is not converged at these tolerances. We ran the bench once more on
-  ss_cold seed 4 outside signoff, with the header and cells of its sign-off run and with
-  reltol 1e-5 and vntol 1e-8 in benches/tolerances.spice and in the calibration deck. The
-  level at the threshold moved from 15.03 to -1.64 mV, both sides held 35, the margin at
-  bit 2 read 0.165 step (model) and 0.164 step (transistors), and the agreement 0.0009
-  step. That run took 9.2 minutes, 6.3 of them in the calibration deck.
-- A run takes 4.9 minutes at ss_cold on the nominal circuit: 28 s for the first sweep, 86 s
-  for the threshold (13 transients), 18 s for the second sweep and the rest for the
-  calibration. The second replay ran on 3 of the 20 runs.
+.. list-table:: Residual spread, make residual-records
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Transistors, 30 seeds, mean and 3 sigma, mV
+     - Model population, mean and 3 sigma, mV
+     - Worst transistor residual, mV
+   * - tt
+     - 0.047, 0.865
+     - -0.045, 0.910
+     - 0.467
+   * - ss_cold
+     - -0.011, 0.809
+     - -0.023, 0.835
+     - -0.526
+   * - ff_hot
+     - -0.079, 0.994
+     - -0.079, 1.043
+     - -0.590
+
+- The model holds the transistors' code on every run. One run, ff_hot seed 19, has its
+  smallest margin below the 0.01 step of the threshold error (0.0089 step at bit 1), so
+  the code rows would not have counted a miss there. Its codes agree.
+- No transistor decision went against the sign of its own margin (contradicted_margin_lsb
+  is 0 on every run), so the replayed threshold was never off by more than a margin.
+- The population's 3 sigma lies 4 to 5% above the transistors' 30 seeds at each corner,
+  and the means agree within 0.1 mV.
+- The trim range falls to 26.9 mV on one seed at ss_cold, just under the plan's 27 mV
+  target, which is not a row. The range covers the largest offsets seen there (Large
+  offsets on transistors, below).
+- The 93 runs took 118.6 minutes at five at a time, 583 core-minutes, about 6.3 minutes a
+  run: 3.8 for the calibration deck and the rest for the sweeps and the threshold deck.
+
+Earlier runs of the same bench at the ngspice default tolerances, before the reset's filter
+was added, missed the code on ss_cold seed 4 (model 36, transistors 35, agreement 1.005
+steps), where the transistors cleared bit 2 at -0.0135 step against the replayed
+threshold. The failure notes give the case, and Converged decisions below gives the
+threshold's move on that seed at the defaults.
 
 Planted faults
 ~~~~~~~~~~~~~~
