@@ -864,7 +864,7 @@ transistors, and ranges are over the 30 seeds.
   the code rows would not have counted a miss there. Its codes agree.
 - No transistor decision went against the sign of its own margin (contradicted_margin_lsb
   is 0 on every run), so the replayed threshold was never off by more than a margin.
-- The population's 3 sigma lies 4 to 5% above the transistors' 30 seeds at each corner,
+- The population's 3 sigma lies 3 to 5% above the transistors' 30 seeds at each corner,
   and the means agree within 0.1 mV.
 - The trim range falls to 26.9 mV on one seed at ss_cold, just under the plan's 27 mV
   target, which is not a row. The range covers the largest offsets seen there (Large
