@@ -81,7 +81,9 @@ The planted faults and the rows that catch them in this run:
 | sar_decision_bit | rtl/sar_ctrl.sv | logic_bench_failures, 5030 failed checks |
 | dac_trunks_swapped | layout/drosa_core.tcl | LVS of drosa_core (drosa_core.toml) |
 
-The yield model (doc/design_review.rst, The yield model) predicts each seed's held code and residual from block decks on the same netlist and mismatch draw, and holds the transistors' code on all 15 seeds. Outside CI, `make residual-records` ran it on seeds 1 to 30 at every corner: at tt and ff_hot it holds the code on every seed and its population's 3 sigma lies within 3% of the transistors', but at ss_cold the bench failed on 11 seeds and missed the code on 2 of the other 19 (1.087 LSB). That case stands open in signoff/pending, and the datasheet gives the record. The controller is timed on the kit's lowest Liberty views (ss at -40 C and 1.28 V, ff at -40 C and 1.56 V), since none is made for the 1.14 to 1.32 V rail, with 0.27 ns of hold uncertainty from `make hold` (the shortest routed path on the kit cells' transistors at ss_cold and ff_hot, seeds 1 to 10, worst margin 0.499 ns at ff_hot).
+The yield model (doc/design_review.rst, The yield model) predicts each seed's held code and residual from two measurements on the calibration run's own netlist and mismatch draw: the follower's operating points with the code forced, taken at exactly the codes that its predicted search visits, and the decision threshold that benches/model_threshold.sp finds by bisection through the real reset, integration and compare. So when the model and the transistors hold the same code, its agreement compares the static residual at that code with the transient residual of the calibration run, and says nothing more about the decision terms. What the model adds is the code: the project rows model_code (seeds 1 to 5) and model_code_nominal hold the model's code equal to the transistors' on every run whose smallest decision margin (ota_out against vref at each lclk edge, referred to the input) exceeds 0.01 step, the threshold error that `make threshold-convergence` demonstrates. The population figures (the residual's 3 sigma over 100,000 parts) come from the sums over the OTA's matched groups with the kit's mismatch slopes, the latch pair's spread and the .noise estimate, around the nominal run's own transfer and threshold. Outside CI, `make residual-records` ran the model bench on seeds 1 to 30 and the nominal circuit at every corner (extracted core, the other blocks on their schematics): no run failed, the model held the transistors' code on all 93, one run (ff_hot seed 19) had its smallest margin below 0.01 step, and the population's 3 sigma lies 3 to 5% above that of the 30 transistor seeds.
+
+The controller is timed on the kit's lowest Liberty views (ss at -40 C and 1.28 V, ff at -40 C and 1.56 V), since none is made for the 1.14 to 1.32 V rail, with 0.27 ns of hold uncertainty from `make hold` (the shortest routed path on the kit cells' transistors at ss_cold and ff_hot, seeds 1 to 10, worst margin 0.499 ns at ff_hot).
 
 The offset before trim reads 6.9 mV (3 sigma) where the schematic gave 14.4 mV. Both views have the same expected spread. The yield model's sum over the OTA's matched groups, with the kit's mismatch slopes, gives a sigma of 3.1 to 3.4 mV on the schematic and 3.1 to 3.3 mV extracted at tt, most of it from the pair, whose threshold spread reaches the input multiplied by gm/gmb, about 3.7. The two netlists draw different numbers for the same seed, and in nine cases of ten a sample sigma of ten seeds lies between 0.6 and 1.4 times the true one, which covers the 1.96 mV extracted and the 4.33 mV on the schematic. On the schematic's seed 4, at -10.2 mV, the pair gives -7.5 mV (2.6 sigma of its own term), the mirror -2.1 mV and the sinks -1.4 mV (`offset_groups` of benches/review_mismatch.toml, `--schematic`, tt, seeds 1 to 10). The loop deck's 1.6 and 1.9 mV sit low for a sigma of 3.2 mV, and we have not looked into them.
 
@@ -114,7 +116,7 @@ make check   # what CI runs: build, pytest, signoff run on each configuration, t
 
 `make` builds the xschem netlists under build/xschem, the Verilator model of sar_ctrl for d_cosim under build/cosim, the controller's self-checking bench under build/sar_bench, and the core's layout under build/layout (Magic runs layout/drosa_core.tcl, which places the parts drawn by the other scripts in layout/). `make layout-plot` renders doc/drosa_core_layout.png with KLayout's Python module ($PYTHON_EXE). `make check` also makes a Python environment in build/venv from requirements.txt. `.ci/run` installs the system packages and calls `make check`. The design review decks run at tt with `make design-review`.
 
-Five longer runs stay outside CI and are recorded in doc/design_review.rst. `make crossings` runs each block's shortest bench and the calibration, loop, follower and wells decks at the four crossings of the ranges (benches/crossings.toml). `make review-mismatch` runs the latch offset and trim-step decks on seeds 1 to 10 at every corner, the offset before trim by group on seeds 1 to 10 at tt, and the kit's mult check (benches/review_mismatch.toml). `make hold` and `make controller-power` run the routed controller as the kit cells' transistors (flow/routed.toml): its shortest hold path on seeds 1 to 10 at ss_cold and ff_hot, and its supply power at tt. `make residual-records` runs the model bench on 30 seeds and the nominal circuit at each corner and writes the transistors' residuals, the model's population and their spreads to build/records (seeds_CORNER.csv, population_CORNER.csv, residual_spread.csv). It takes about 6 core-hours.
+Eight longer runs stay outside CI and are recorded in doc/design_review.rst. `make crossings` runs each block's shortest bench and the calibration, loop, follower and wells decks at the four crossings of the ranges (benches/crossings.toml). `make review-mismatch` runs the latch offset and trim-step decks on seeds 1 to 10 at every corner, the offset before trim by group on seeds 1 to 10 at tt, and the kit's mult check (benches/review_mismatch.toml). `make hold` and `make controller-power` run the routed controller as the kit cells' transistors (flow/routed.toml): its shortest hold path on seeds 1 to 10 at ss_cold and ff_hot, and its supply power at tt. `make residual-records` runs the model bench on 30 seeds and the nominal circuit at each corner and writes the transistors' residuals, the model's population, every run's codes and decision margins, and the runs whose smallest margin is 0.01 step or less to build/records (seeds_CORNER.csv, population_CORNER.csv, decisions_CORNER.csv, residual_spread.csv, below_threshold_error.csv). It took 583 core-minutes, 119 minutes at `JOBS=5`. `make threshold-convergence` finds the decision threshold by bisection through the real reset, integration and compare, in benches/decision_threshold.sp and in the model's own threshold deck, at ss_cold and ff_hot, at the tolerances of benches/tolerances.spice and at ten times tighter ones, and fails unless the two agree within 0.01 step (benches/convergence.toml; `THRESHOLD_SAMPLES=N` adds seeds). `make offset-records` screens 150 seeds at ss_cold and ff_hot by the model's sum over the matched groups, calibrates on transistors every seed whose sum lies 6.5 mV or more from zero, and writes build/records/offset_records.csv. `make loop-swing` runs the loop deck with the follower at 0.35, 0.6 and 0.85 V at every corner and writes build/records/loop_swing.csv.
 
 Two more are recorded in the datasheet, through benches/records.toml. `make records` runs these and `make residual-records`: the trim DAC's 64-code transfer at tt, ss_cold and ff_hot, nominal and on seeds 1 to 10, and the follower's THD over 0.1 to 0.5 Vpp at 10 kHz and over 1 to 50 kHz at 0.5 Vpp at the same corners, and writes their tables to build/records. `make plots` draws the PNGs of the datasheet in doc/ from runs at tt, which it makes where they are missing. Both put their run folders under build/signoff unless RUNS names another folder. With the default two jobs, `make records` took 42 minutes (13 for the DAC, 28 for THD) and `make plots` about 5 minutes from no runs.
 
