@@ -1212,7 +1212,9 @@ in the latch reaches the OTA's input divided by the integration gain of 78 to 10
 error in the integration reaches it whole, so a decision can turn on microvolts at the
 input. Every deck in which the latch decides therefore takes its tolerances from one file,
 benches/tolerances.spice: calibration.sp, decision_threshold.sp, model_sweep.sp,
-model_decision.sp, latch_offset.sp, latch_speed.sp and latch_kick.sp.
+model_threshold.sp, integration_gain.sp, latch_offset.sp, latch_speed.sp and latch_kick.sp.
+The study below was made while the model still had its decision deck (model_decision.sp),
+which the threshold deck has since replaced.
 
 .. list-table::
    :header-rows: 1
@@ -1237,7 +1239,7 @@ model_decision.sp, latch_offset.sp, latch_speed.sp and latch_kick.sp.
    * - decide_step (largest time step)
      - 20 ns
      - none
-     - calibration.sp, decision_threshold.sp, model_decision.sp
+     - calibration.sp, decision_threshold.sp, model_threshold.sp, integration_gain.sp
 
 The latch decks keep their own time steps of 1 ns and 0.1 ns, which are finer than
 decide_step. Before this change the calibration deck ran at the defaults with a 20 ns step,
@@ -1264,9 +1266,53 @@ copy ten times tighter, together with trim_step, at ss_cold and ff_hot through
 benches/convergence.toml. make writes the tight copy (build/convergence/tolerances_tight.spice)
 with benches/threshold_convergence.py, and a copy of the deck that includes it. The target
 prints both thresholds and their difference in steps, and fails where any difference exceeds
-0.01 step or any figure is missing. ``THRESHOLD_SAMPLES=N`` adds seeds 1 to N. Another
-threshold deck joins as one more ``BENCH.FIGURE`` in ``THRESHOLDS``, with ``BENCH`` and
-``BENCH_tight`` listed in benches/convergence.toml.
+0.01 step or any figure is missing. ``THRESHOLD_SAMPLES=N`` adds seeds 1 to N. The model's
+own threshold deck is held the same way: ``python3 -m model.bench --threshold-only`` runs
+the sweep and threshold decks alone and prints the threshold of the decision that it
+replays, its own trim step and the replayed trial code, and ``--tolerances`` points the
+decks at the tight file. The two runs must replay the same decision.
+
+On the final circuit (the reset's filter in place), ``make threshold-convergence JOBS=3``
+read, nominal:
+
+.. list-table:: make threshold-convergence, final circuit
+   :header-rows: 1
+   :widths: 34 14 16 16 12 12
+
+   * - Threshold
+     - Corner
+     - Chosen, mV
+     - Tight, mV
+     - Step, mV
+     - Moved, steps
+   * - decision_threshold, rst edge, code 32
+     - ss_cold
+     - 0.479937
+     - 0.479879
+     - 0.9379
+     - -0.00006
+   * - decision_threshold, rst edge, code 32
+     - ff_hot
+     - -0.103140
+     - -0.103140
+     - 1.1606
+     - 0.00000
+   * - model_threshold, replayed decision (bit 0 at ss_cold, bit 5 at ff_hot)
+     - ss_cold
+     - -0.023716
+     - -0.023716
+     - 0.9365
+     - 0.00000
+   * - model_threshold, replayed decision
+     - ff_hot
+     - -0.081003
+     - -0.081003
+     - 1.1601
+     - 0.00000
+
+The model's threshold is resolved to 0.001 step by its bisection, so 0.00000 there means
+that every one of its runs decided the same way at both settings. The target took 19.4
+minutes with three jobs.
 
 Study
 ~~~~~
