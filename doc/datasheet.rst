@@ -758,46 +758,55 @@ Residual offset of the population
 
 The histogram is the model's population of 100,000 parts at each corner, drawn from the
 parameters of the nominal run, with the transistors' residuals of seeds 1 to 30 on it.
-Both come from ``make residual-records`` (the model bench on seeds 1 to 30 and the nominal
-circuit at each corner, -j 8, 41 minutes), with ``python3 -m model.records`` and
-``python3 -m doc.plots.histogram`` run on its folder.
+Both come from ``make residual-records JOBS=5`` (the model bench on seeds 1 to 30 and the
+nominal circuit at each corner, 119 minutes), with ``python3 -m model.records`` and
+``python3 -m doc.plots.histogram`` run on its folder. The transistor residuals are from the
+extracted core with the other blocks on their schematics.
+
+The model predicts each part's code from two measurements on that part's own draw: the
+follower's offset with the code forced, at the codes its search visits, and the decision
+threshold found by bisection through the real reset, integration and compare. Where its
+code equals the transistors', its agreement compares the static residual with the
+transient one. The population draws the offset before trim from the sums over the OTA's
+matched groups, the latch pair from the kit's slope and the noise from .noise, around the
+nominal run's transfer and threshold.
 
 .. list-table:: Residual spread, make residual-records
    :header-rows: 1
-   :widths: 16 12 24 24 24
+   :widths: 14 12 22 22 14 16
 
    * - Corner
      - Seeds run
      - Transistors, mean and 3 sigma
      - Model population, mean and 3 sigma
+     - Codes held alike
      - Worst agreement
    * - tt
      - 30
-     - 0.01 mV, 0.89 mV
-     - -0.03 mV, 0.91 mV
-     - 0.013 LSB
+     - 0.05 mV, 0.87 mV
+     - -0.05 mV, 0.91 mV
+     - 31 of 31
+     - 0.017 LSB
    * - ss_cold
-     - 19 of 30
-     - -0.03 mV, 0.74 mV
+     - 30
+     - -0.01 mV, 0.81 mV
      - -0.02 mV, 0.84 mV
-     - 1.087 LSB (missed)
+     - 31 of 31
+     - 0.014 LSB
    * - ff_hot
      - 30
-     - -0.04 mV, 1.02 mV
-     - 0.05 mV, 1.05 mV
-     - 0.011 LSB
+     - -0.08 mV, 0.99 mV
+     - -0.08 mV, 1.04 mV
+     - 31 of 31
+     - 0.022 LSB
 
-At tt and ff_hot the model's population and the 30 transistor seeds agree in 3 sigma within
-3%, and the model holds the transistors' code on every seed. At ss_cold the record misses:
-
-- The model bench failed on 11 of the 30 seeds, 10 of them with "cmp fell again higher up
-  the ramp" from the latch ramp of its decision deck (seeds 7 to 12, 17, 19, 23 and 30). The CI rows run seeds 1 to 5, which all pass.
-- Of the 19 seeds that ran, 2 hold a code one away from the transistors', so the agreement
-  reads 1.087 LSB against the 1 LSB of the row.
-
-The residual of every transistor seed lies within ±0.61 mV. The population keeps the
-nominal run's own DAC transfer, so the DAC's mismatch between parts is not in it, and the
-latch's noise is left out because it has no operating point that .noise can use.
+Every run gave its figures, and the model holds the transistors' code on the 30 seeds and
+the nominal circuit at every corner. One run, ff_hot seed 19, decided bit 1 with a margin
+of 0.0089 step, below the 0.01 step that the threshold is known to, and its codes agree.
+The population's 3 sigma lies 3 to 5% above that of the 30 seeds. The residual of every
+transistor seed lies within ±0.59 mV. The population keeps the nominal run's own DAC
+transfer, so the DAC's mismatch between parts is not in it, and the latch's noise is left
+out because it has no operating point that .noise can use.
 
 Layout
 ------
@@ -822,8 +831,6 @@ What is not covered
   views, and a sample sigma of ten seeds covers both readings. The loop deck at tt on seeds
   1 to 10 reads 1.6 mV (extracted) and 1.9 mV (schematic) sigma of ota_out, low for that
   expectation, and has not been looked into.
-- The model bench fails on 11 of 30 seeds at ss_cold and misses the agreement on 2 more
-  (see the population above). CI's seeds 1 to 5 do not reach these cases.
 - The controller's hold deck is typed from the routed timing report; a new route needs it
   typed again.
 - The THD sweep is nominal and stops at the three sign-off corners. THD above 10 kHz
