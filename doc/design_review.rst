@@ -634,6 +634,126 @@ done rose 33.2 us after en. The power row of the whole circuit is measured with 
 controller in d_cosim, so it does not hold these figures. The run took 13.5 minutes on one
 core after the flow.
 
+Review of the drawn core and the yield model
+--------------------------------------------
+
+Once the core was drawn, the calibration, model and loop decks were run again from the
+sign-off run's folders with more nodes saved, and the model's figures and tests were read
+against single changes to its code. The findings below are numbered as in the plan's design
+review (Design review of the DROSA plan, sections Review of the drawn core and the
+calibration on transistors, and Review of the plan for exact decisions, the drawn blocks
+and the fully differential version). Findings 15 to 19 concern the drawing and 27, 30 and
+31 the drawn blocks and the fully differential version, and are left for those. Every
+figure is from the extracted core with the other blocks on their schematics unless it names
+the model, and the sections below give the runs in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 24 16 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Before and after
+   * - 13
+     - The latch decided at the ngspice defaults (reltol 1e-3, 20 ns), never shown to be
+       converged. The old latch ramp of the model gave non-monotonic decisions and failed
+       on 11 of 30 seeds at ss_cold.
+     - major
+     - benches/tolerances.spice sets reltol 1e-4, vntol 0.1 uV, abstol 1 pA and a 20 ns
+       largest step for every deck in which the latch decides, the loosest setting that
+       holds the threshold. The calibration deck's windows open after done.
+     - ``make threshold-convergence``, ``make residual-records``, the CI seeds before and
+       after (Converged decisions)
+     - Defaults to chosen: the threshold moved up to 0.32 step (ss_cold seed 4). Chosen to
+       ten times tighter: -0.00006 and 0.00000 step (decision_threshold), 0.00000 and
+       0.00000 (the model's threshold), at ss_cold and ff_hot. CI seeds: same 33 codes,
+       residuals within 0.006 uV. One calibration at ss_cold: 110 s before, 247 s after.
+       Records: 93 runs, none failed.
+   * - 14
+     - The reset shorted ota_out to the vref pin, which dipped tens of mV into the bench's
+       1 kohm, and the wells followed.
+     - major
+     - The reset returns ota_out to vref_reset, behind 63 kohm of res_high_po and 4 pF of
+       MIM inside drosa_switches. Project row vref_kick at 5 mV.
+     - ``calibration`` (vref_kick_mv), nominal
+     - tt: 37.3 mV before, 2.72 mV after. ss_cold 2.57 mV, ff_hot 2.39 mV after. The
+       reset fault is now caught by integration_gain (3.79 to 10.2 against 83.5 to
+       100.8).
+   * - 20
+     - Gain and phase margin were shown at 0.6 V out only.
+     - minor
+     - Recorded at 0.35, 0.6 and 0.85 V out at every corner, and given in the datasheet.
+     - ``make loop-swing``
+     - Least gain 51.4 dB (0.35 V, ff_hot) and 52.4 dB (0.85 V, ss_cold), least phase
+       margin 62.5 deg (0.35 V, tt), least UGF 1.03 MHz (0.85 V, ff_hot).
+   * - 21
+     - Large offsets were never calibrated on transistors. The CI seeds span -4.5 to
+       +2.8 mV before trim.
+     - major
+     - Seeds beyond 6.5 mV by the model's group sum are calibrated on transistors at
+       ss_cold and ff_hot. No source is added to the IP.
+     - ``make offset-records``
+     - OFFSET_RECORDS_SUMMARY
+   * - 22
+     - The model's agreement was small by construction: its transfer was fitted to the
+       calibration run's own netlist and draw.
+     - major
+     - Replaced by the fix of 29. The README and the datasheet say what the agreement
+       compares, and the code rows hold what the model adds.
+     - ``model`` (agreement_lsb, code_miss)
+     - Records: agreement 0.00001 to 0.022 step, codes equal on 93 of 93 runs.
+   * - 23
+     - No test held the model's figures. Five wrong versions passed all 193 tests.
+     - major
+     - Recorded cases with a miss (tests/cases/model_parameters_ss_cold_4.json) and exact
+       expected agreement, code and population figures.
+     - ``make test``
+     - On scratch copies: the transistors' code copied fails 5 tests, the agreement
+       doubled 5, the threshold's sign flipped 7.
+   * - 24
+     - No planted fault moved a figure of the model. Under the reset fault the bench
+       crashed.
+     - major
+     - ``code_bit_order``: the output bridge lists the code bits in reverse. The model's
+       decks drive the analog side by sources and do not see it.
+     - CI, fault code_bit_order on model_code_nominal
+     - On a patched copy at tt the transistors held 31 and the model 32, with a smallest
+       margin of 1.30 steps: code_miss 1. CI_FAULT_SUMMARY
+   * - 25
+     - model_same_draws compared the sweep deck alone.
+     - minor
+     - Every run of the sweep and threshold decks dumps delvto and is compared.
+     - ``model`` (vth_check_uv)
+     - 0 uV on every run of the records.
+   * - 26
+     - A one-code miss could pass model_agreement, reading 0.99 step.
+     - major
+     - Project rows model_code (seeds 1 to 5) and model_code_nominal on code_miss.
+     - CI, ``make residual-records``
+     - code_miss 0 on all 93 runs of the records.
+   * - 28
+     - CI would not hold 30 minutes once the tolerances were tightened and more
+       calibrations were added.
+     - major
+     - .ci/run prints its wall and CPU time. The two configurations run side by side. The
+       reset fault is aimed at a deck of seconds, not at 3 calibrations.
+     - CI
+     - CI_TIME_SUMMARY
+   * - 29
+     - A model that must hold the code on every seed fails by chance where the
+       transistors' margin is below the model's threshold error.
+     - major
+     - The prediction is a composition of the static transfer with the code forced and
+       the threshold through the real reset, integration and compare, on the calibration
+       run's own draw. A miss counts only above 0.01 step, shown by ``make
+       threshold-convergence``.
+     - ``make residual-records``
+     - 1 of 93 runs below 0.01 step (ff_hot seed 19, 0.0089 step at bit 1), with its codes
+       equal. No transistor decision went against its own margin.
+
 The yield model
 ---------------
 

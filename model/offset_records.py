@@ -12,6 +12,7 @@ from model.simulate import ROOT, SimulationError, run, signoff_environment, tran
 
 BENCH = "offset_records"
 RECORD = "offset_record.json"
+SWEEP_DUMP = "devices_model_sweep.txt"     # the sweep deck's dump, as the model bench names it
 SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
 RESIDUAL_MV = 2.0
 SAME_DRAW_UV = 0.001
@@ -41,7 +42,7 @@ def group_offset(folder):
 def same_draws(folder):
     """Largest delvto difference in uV between the sweep deck and the calibration run."""
     folder = Path(folder)
-    sweep = device_dump((folder / "devices_model.txt").read_text(), folder / "devices_model.txt",
+    sweep = device_dump((folder / SWEEP_DUMP).read_text(), folder / SWEEP_DUMP,
                         ("delvto", "gm", "gmbs", "w", "l", "m"))
     calibration = device_dump((folder / "devices_transistor.txt").read_text(),
                               folder / "devices_transistor.txt", ("delvto",))

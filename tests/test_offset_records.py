@@ -213,3 +213,17 @@ def test_calibrated_record_without_residual_fails(tmp_path):
 
 def test_no_runs_fails(tmp_path):
     assert offset_records.main(["table", str(tmp_path / "runs"), str(tmp_path / "records")]) == 1
+
+
+def test_same_draws_reads_the_model_bench_dump(tmp_path):
+    name = "m.xdut.xanalog.xcore.x1.xm3.msky130_fd_pr__pfet_01v8_lvt:\n"
+    values = "     delvto   {}\n         gm   1e-05\n       gmbs   2e-06\n          w   1e-05\n          l   1e-06\n          m   1\n"
+    (tmp_path / "devices_model_sweep.txt").write_text(name + values.format("0.001"))
+    (tmp_path / "devices_transistor.txt").write_text(name + "     delvto   0.0010005\n")
+    assert offset_records.same_draws(tmp_path) == pytest.approx(0.5)
+
+
+def test_same_draws_without_the_sweep_dump_fails(tmp_path):
+    (tmp_path / "devices_transistor.txt").write_text("")
+    with pytest.raises(OSError):
+        offset_records.same_draws(tmp_path)
