@@ -343,3 +343,10 @@ The second sweep run overwrote the first run's device dump
    file. Fix: the bench renames each run's dump after the run, and compares every one of
    them with the calibration run.
 
+
+The large-offset records failed on every picked seed
+   Symptom: ``make offset-records`` calibrated all 19 picked seeds and then named each of
+   them as failed, with "No such file or directory: devices_model.txt". Cause: the check
+   that the screen and the calibration share the seed's draw read the sweep deck's dump
+   under its old name, and the model bench now renames each sweep run's dump
+   (devices_model_sweep.txt). Fix: the records read the renamed dump, and a test reads one.
