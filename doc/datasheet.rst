@@ -750,6 +750,45 @@ CI run's figures within 0.1 dB.
   it, and so would the nonlinear well capacitance of the input pair driven from the 1 kohm
   source.
 
+Decisions in simulation
+-----------------------
+
+The residual turns on decisions of the latch that an error of microvolts at the OTA's input
+can move, so every deck in which the latch decides runs at reltol 1e-4, vntol 0.1 uV,
+abstol 1 pA and a largest step of 20 ns (benches/tolerances.spice). That is the loosest
+setting at which the decision threshold stays within 0.01 step of its value at ten times
+tighter tolerances. ``make threshold-convergence`` (nominal, extracted core) finds the
+threshold by bisection through the real reset, integration and compare:
+
+.. list-table:: Threshold at the chosen and at ten times tighter tolerances
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Deck
+     - Corner
+     - Threshold, mV
+     - Moved, steps
+   * - decision_threshold, code 32
+     - ss_cold
+     - 0.4799
+     - -0.00006
+   * - decision_threshold, code 32
+     - ff_hot
+     - -0.1031
+     - 0.00000
+   * - the model's threshold deck, replayed decision
+     - ss_cold
+     - -0.0237
+     - 0.00000
+   * - the model's threshold deck, replayed decision
+     - ff_hot
+     - -0.0810
+     - 0.00000
+
+At the ngspice defaults the same threshold moved by up to 0.32 step on mismatch seeds at
+ss_cold, although no code of the CI seeds changed. One calibration at ss_cold takes about
+4 minutes at the chosen setting against about 2 at the defaults.
+
 Residual offset of the population
 ---------------------------------
 
