@@ -301,10 +301,11 @@ caught.
      - tt (29.3 to 36.3 mV)
      - model
      - CI
-   * - Offset drift after calibration, from the model (reported)
+   * - Offset drift with the code held, nominal part, from the model (reported)
      -
      - 1.98 uV/C
-     - tt (1.69 to 2.63 uV/C)
+     - tt (1.69 to 2.63 uV/C over the corners, -4.3 to 13.3 uV/C over 30 seeds a corner
+       in make residual-records)
      - model
      - CI
    * - Residual 3 sigma over 100,000 parts, from the model (reported)
@@ -846,6 +847,10 @@ The population's 3 sigma lies 3 to 5% above that of the 30 seeds. The residual o
 transistor seed lies within ±0.59 mV. The population keeps the nominal run's own DAC
 transfer, so the DAC's mismatch between parts is not in it, and the latch's noise is left
 out because it has no operating point that .noise can use.
+
+The drift of a calibrated part moves with the code it holds, because the trim step is the
+DAC's unit current over the pair's bulk transconductance, which falls with temperature
+while the unit current does not.
 
 Layout
 ------

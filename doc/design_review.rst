@@ -842,7 +842,8 @@ codes are measured again whenever the predicted path changes.
        integration gain
      - model_sweep.sp, model_threshold.sp (gain)
    * - Drift
-     - Offset at the held code at 70 C less 0 C, over 70 C
+     - Offset at the held code at 70 C less 0 C, over 70 C. The CI row is the nominal
+       part's, and the records give each seed's at its own code (Results of the model)
      - model_sweep.sp
 
 No fitted value enters a decision or the residual. When the model and the transistors hold

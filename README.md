@@ -60,7 +60,7 @@ Figures from spec/table.md of the sign-off run `signoff run signoff/drosa.toml` 
 | Model against transistors, same seeds, noise off, 5 seeds | 1 step | 0.011 step | ss_cold seed 4 | 0.00004 to 0.011 step | met, model and extracted core |
 | Trim step, from the model (reported) | | 1.02 mV | tt | 0.94 to 1.16 mV over the corners | model |
 | Trim range, from the model (reported) | | 31.9 mV | tt | 29.3 to 36.3 mV | model |
-| Offset drift with the code held, from the model (reported) | | 1.98 uV/C | tt | 1.69 to 2.63 uV/C | model |
+| Offset drift with the code held, nominal part, from the model (reported) | | 1.98 uV/C | tt | 1.69 to 2.63 uV/C over the corners; -4.3 to 13.3 uV/C over 30 seeds a corner (make residual-records) | model |
 | Residual 3 sigma over 100,000 parts, from the model (reported) | | 0.91 mV | tt | 0.84 to 1.05 mV | model |
 | Model decks draw the same mismatch as the calibration run (project row) | 0.001 uV | 0 uV | every seed | 0 | met, extracted core |
 | Controller bench, failed checks | 0 | 0 | | | met, RTL in Verilator |
